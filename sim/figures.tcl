@@ -1,0 +1,301 @@
+# SULCA bench figures
+# Usage: tclsh sim/figures.tcl BENCH [FOLDER]; FOLDER defaults to $SIGNOFF_DIR.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib measure.tcl]
+
+namespace eval figures {
+    variable lsb [expr {0.6 / 1024.0}]
+    variable bottom 0.2
+    variable span 0.6
+}
+
+# Load a bench table and its clock edges
+proc figures::load {folder name} {
+    set table [measure::read_table [file join $folder $name.dat]]
+    set times [measure::column $table time]
+    return [list $table $times]
+}
+
+proc figures::edges {table times} {
+    return [measure::rising_edges $times [measure::column $table v(clk)] [expr {0.5 * [figures::supply]}]]
+}
+
+proc figures::supply {} {
+    if {![info exists ::env(SIGNOFF_VDD)]} {
+        error "figures: SIGNOFF_VDD is not set"
+    }
+    return $::env(SIGNOFF_VDD)
+}
+
+proc figures::schedule {name} {
+    return [measure::read_codes [file join $::root sim stimuli $name.vec]]
+}
+
+# Cut a waveform to a window
+proc figures::window {times values start stop} {
+    set cut_times {}
+    set cut_values {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop} {
+            lappend cut_times $time
+            lappend cut_values $value
+        }
+    }
+    return [list $cut_times $cut_values]
+}
+
+# Static levels of a code sequence
+proc figures::function {folder} {
+    lassign [figures::load $folder function] table times
+    set out [measure::column $table v(out)]
+    set levels [measure::settled_levels [figures::schedule function] [figures::edges $table $times] $times $out 1e-9 5.0e-6]
+
+    set codes {}
+    set values {}
+    set ends {}
+    foreach {code start level} $levels {
+        lappend codes $code
+        lappend values $level
+        if {$code == 0 || $code == 1023} { dict lappend ends $code $level }
+    }
+    if {[llength $codes] != 32} {
+        error "figures: function sequence has [llength $codes] levels, expected 32"
+    }
+    measure::report line_error_lsb [measure::endpoint_error $codes $values]
+    measure::report level_error_mv [expr {1e3 * [measure::ideal_error $codes $values $figures::bottom $figures::span]}]
+    measure::report code0_mv [expr {1e3 * [lindex [dict get $ends 0] 0]}]
+    measure::report code1023_mv [expr {1e3 * [lindex [dict get $ends 1023] 0]}]
+}
+
+# Settling of full-scale and mid-scale steps
+# The sequence is 1023, 0, 512, 1023, 512, each held 200 ns.
+proc figures::settle {folder} {
+    lassign [figures::load $folder settle] table times
+    set out [measure::column $table v(out)]
+    set vref [measure::column $table v(xdac.vref)]
+    set edges [figures::edges $table $times]
+
+    set starts {}
+    foreach {time code} [figures::schedule settle] {
+        if {$time >= 5.0e-6} { lappend starts [measure::array_edge $edges $time] }
+    }
+
+    set settles {}
+    set dip 0.0
+    for {set index 0} {$index < [llength $starts] - 1} {incr index} {
+        set start [lindex $starts $index]
+        set stop [expr {[lindex $starts [expr {$index + 1}]] - 1e-9}]
+        lassign [figures::window $times $out $start $stop] step_times step_values
+        set final [measure::average $step_times $step_values [expr {$stop - 20e-9}] $stop]
+        lappend settles [measure::settle_time $step_times $step_values $start $final [expr {0.5 * $figures::lsb}]]
+
+        # reference dip below its level before the step
+        set before [measure::value_at $times $vref [expr {$start - 1e-9}]]
+        lassign [figures::window $times $vref $start [expr {$start + 40e-9}]] dip_times dip_values
+        foreach value $dip_values {
+            set dip [expr {max($dip, $before - $value)}]
+        }
+    }
+    lassign $settles rising falling mid_up mid_to_full mid_down
+
+    measure::report settle_ns [expr {1e9 * max($rising, $falling)}]
+    measure::report rise_ns [expr {1e9 * $rising}]
+    measure::report fall_ns [expr {1e9 * $falling}]
+    measure::report mid_up_ns [expr {1e9 * $mid_up}]
+    measure::report mid_to_full_ns [expr {1e9 * $mid_to_full}]
+    measure::report mid_down_ns [expr {1e9 * $mid_down}]
+    measure::report vref_dip_mv [expr {1e3 * $dip}]
+}
+
+# Major-carry DNL
+proc figures::dnl {folder} {
+    lassign [figures::load $folder dnl] table times
+    set out [measure::column $table v(out)]
+    set levels [measure::settled_levels [figures::schedule dnl] [figures::edges $table $times] $times $out 1e-9 5.0e-6]
+    set by_code [dict create]
+    foreach {code start level} $levels { dict set by_code $code $level }
+    lassign [measure::carry_dnl $by_code] worst errors
+    measure::report carry_dnl_lsb $worst
+    set segment 0
+    foreach error $errors {
+        incr segment
+        measure::report carry${segment}_lsb $error
+    }
+}
+
+# Tone amplitude at the output for two static codes
+proc figures::spur {folder name frequency} {
+    lassign [figures::load $folder $name] table times
+    set out [measure::column $table v(out)]
+    set worst 0.0
+    foreach {label start} {512 5.2e-6 1023 7.4e-6} {
+        set periods [expr {int(round(2.0e-6 * $frequency))}]
+        set amplitude [measure::lockin $times $out $frequency $start $periods]
+        measure::report spur_code${label}_mv [expr {1e3 * $amplitude}]
+        set worst [expr {max($worst, $amplitude)}]
+    }
+    measure::report spur_mv [expr {1e3 * $worst}]
+}
+
+# Level 5 us after release against the level after a later line reset
+proc figures::wakeup {folder} {
+    lassign [figures::load $folder wakeup] table times
+    set out [measure::column $table v(out)]
+    set arst [measure::column $table v(arst)]
+    set vbot [measure::column $table v(xdac.vbot)]
+    set early [measure::value_at $times $out 5.5e-6]
+    set late [measure::value_at $times $out 7.2e-6]
+    measure::report error_lsb [expr {abs($early - $late) / $figures::lsb}]
+
+    # reference bottom when the wake-up reset opens
+    set opening [measure::crossing $times [lmap value $arst {expr {-$value}}] [expr {-0.5 * [figures::supply]}] 1.0e-6]
+    set vbot_open [measure::value_at $times $vbot $opening]
+    set vbot_final [measure::value_at $times $vbot 7.2e-6]
+    measure::report vbot_error_mv [expr {1e3 * abs($vbot_open - $vbot_final)}]
+
+    # both rails asleep again
+    set sleep12 [measure::average $times [measure::column $table i(vsupply12)] 9.0e-6 9.5e-6]
+    set sleep33 [measure::average $times [measure::column $table i(vsupply33)] 9.0e-6 9.5e-6]
+    measure::report sleep_ua [expr {1e6 * (abs($sleep12) + abs($sleep33))}]
+}
+
+# Output drift over 10 us after a line reset
+proc figures::drift {folder} {
+    lassign [figures::load $folder drift] table times
+    set out [measure::column $table v(out)]
+    set vtop [measure::column $table v(xdac.vtop)]
+    set arst [measure::column $table v(arst)]
+    set opening [measure::crossing $times [lmap value $arst {expr {-$value}}] [expr {-0.5 * [figures::supply]}] 5.0e-6]
+    set start [expr {$opening + 0.3e-6}]
+    set stop [expr {$start + 10e-6}]
+    set change [expr {[measure::value_at $times $out $stop] - [measure::value_at $times $out $start]}]
+    measure::report drift_lsb [expr {abs($change) / $figures::lsb}]
+    set slope [expr {([measure::value_at $times $vtop $stop] - [measure::value_at $times $vtop $start]) / 10e-6}]
+    measure::report vtop_slope_v_per_s $slope
+}
+
+# Average power of both rails while every bit toggles
+# The window holds 20 whole cycles after ready has risen.
+proc figures::power {folder} {
+    set table [measure::read_table [file join $folder power.dat]]
+    set times [measure::column $table time]
+    set ready [measure::crossing $times [measure::column $table v(ready)] [expr {0.5 * [figures::supply]}] 0]
+    if {$ready > 4.9e-6} {
+        error "figures: ready rose at $ready s, after the power window opens"
+    }
+    set current12 [measure::average $times [measure::column $table i(vsupply12)] 5.0e-6 6.0e-6]
+    set current33 [measure::average $times [measure::column $table i(vsupply33)] 5.0e-6 6.0e-6]
+    if {![info exists ::env(SIGNOFF_VDDH)]} {
+        error "figures: SIGNOFF_VDDH is not set"
+    }
+    set power [expr {[figures::supply] * abs($current12) + $::env(SIGNOFF_VDDH) * abs($current33)}]
+    measure::report active_mw [expr {1e3 * $power}]
+    measure::report supply12_ua [expr {1e6 * abs($current12)}]
+    measure::report supply33_ua [expr {1e6 * abs($current33)}]
+}
+
+# Output noise estimate with the reset kT/C of the top plate
+proc figures::noise {folder} {
+    set spectrum [measure::read_table [file join $folder noise.dat]]
+    set frequencies [measure::column $spectrum frequency]
+    set density [measure::column $spectrum onoise_spectrum]
+    set chain [measure::spectrum_rms $frequencies $density 1e3 10e6]
+
+    # top plate from its impedance at 1 MHz
+    set impedance [measure::read_table [file join $folder vtop.dat]]
+    set magnitude [measure::value_at [measure::column $impedance frequency] [measure::column $impedance zvtop] 1e6]
+    set capacitance [expr {1.0 / (2.0 * acos(-1.0) * 1e6 * $magnitude)}]
+    if {![info exists ::env(SIGNOFF_TEMP)]} {
+        error "figures: SIGNOFF_TEMP is not set"
+    }
+    set reset [measure::ktc_noise [expr {$::env(SIGNOFF_TEMP) + 273.15}] $capacitance]
+
+    measure::report noise_uvrms [expr {1e6 * hypot($chain, $reset)}]
+    measure::report chain_uvrms [expr {1e6 * $chain}]
+    measure::report ktc_uvrms [expr {1e6 * $reset}]
+    measure::report vtop_pf [expr {1e12 * $capacitance}]
+}
+
+# Loop margins of both buffers and the output slew rate
+proc figures::stability {folder} {
+    set loops [measure::read_table [file join $folder loop.dat]]
+    set frequencies [measure::column $loops frequency]
+    lassign [measure::loop_margin $frequencies [measure::column $loops ref_re] [measure::column $loops ref_im]] ref_unity ref_margin
+    lassign [measure::loop_margin $frequencies [measure::column $loops low_re] [measure::column $loops low_im]] low_unity low_margin
+    lassign [measure::loop_margin $frequencies [measure::column $loops high_re] [measure::column $loops high_im]] high_unity high_margin
+
+    set step [measure::read_table [file join $folder step.dat]]
+    set times [measure::column $step time]
+    set out [measure::column $step v(out_step)]
+    set rising [measure::slew_rate $times $out 100e-9 0.2 0.8]
+    set falling [measure::slew_rate $times $out 300e-9 0.8 0.2]
+
+    measure::report refbuf_pm_deg $ref_margin
+    measure::report refbuf_ugf_mhz [expr {1e-6 * $ref_unity}]
+    measure::report outbuf_pm_deg [expr {min($low_margin, $high_margin)}]
+    measure::report outbuf_gbw_mhz [expr {1e-6 * min($low_unity, $high_unity)}]
+    measure::report outbuf_slew_v_per_us [expr {1e-6 * min($rising, $falling)}]
+}
+
+# Bias start-up after a supply ramp and after a power-down release
+proc figures::startup {folder} {
+    set table [measure::read_table [file join $folder startup.dat]]
+    set times [measure::column $table time]
+    set worst 0.0
+    foreach column {i(vsense_out) i(vsense_ref)} {
+        set current [measure::column $table $column]
+        foreach {event settled} {0.0 2.9e-6 5.0e-6 6.9e-6} {
+            set final [measure::value_at $times $current $settled]
+            if {abs($final) < 1e-6} {
+                error "figures: bias current $column is [expr {abs($final) * 1e6}] uA at $settled s"
+            }
+            lassign [figures::window $times $current $event $settled] event_times event_values
+            set start [measure::settle_time $event_times $event_values $event $final [expr {0.05 * abs($final)}]]
+            set worst [expr {max($worst, $start)}]
+        }
+    }
+    measure::report start_us [expr {1e6 * $worst}]
+    measure::report ibout_ua [expr {1e6 * abs([measure::value_at $times [measure::column $table i(vsense_out)] 6.9e-6])}]
+}
+
+# Current of both rails asleep, clock and code running
+proc figures::pdcurrent {folder} {
+    set table [measure::read_table [file join $folder pdcurrent.dat]]
+    set times [measure::column $table time]
+    set current12 [measure::average $times [measure::column $table i(vsupply12)] 0.5e-6 1.5e-6]
+    set current33 [measure::average $times [measure::column $table i(vsupply33)] 0.5e-6 1.5e-6]
+    measure::report pd_ua [expr {1e6 * (abs($current12) + abs($current33))}]
+    measure::report pd12_ua [expr {1e6 * abs($current12)}]
+    measure::report pd33_ua [expr {1e6 * abs($current33)}]
+}
+
+# Run one bench's figures
+proc figures::main {arguments} {
+    lassign $arguments bench folder
+    if {$folder eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "figures: no folder given and SIGNOFF_DIR is not set"
+        }
+        set folder $::env(SIGNOFF_DIR)
+    }
+    switch -- $bench {
+        function { figures::function $folder }
+        settle   { figures::settle $folder }
+        dnl      { figures::dnl $folder }
+        spur12   { figures::spur $folder spur12 5e6 }
+        spur33   { figures::spur $folder spur33 1e6 }
+        wakeup   { figures::wakeup $folder }
+        drift    { figures::drift $folder }
+        power    { figures::power $folder }
+        noise    { figures::noise $folder }
+        stability { figures::stability $folder }
+        startup  { figures::startup $folder }
+        pdcurrent { figures::pdcurrent $folder }
+        default  { error "figures: unknown bench '$bench'" }
+    }
+}
+
+if {[catch {figures::main $argv} message]} {
+    puts stderr $message
+    exit 1
+}
