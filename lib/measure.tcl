@@ -377,21 +377,85 @@ proc measure::array_edge {edges time} {
 # Settled level of each code of a schedule
 # Each level is the output just before the array takes the next code, so the last entry only closes the one before it.
 proc measure::settled_levels {schedule edges times values guard {from 0}} {
-    set codes {}
-    set levels {}
     set starts {}
     foreach {time code} $schedule {
-        lappend starts [measure::array_edge $edges $time]
-        lappend codes $code
+        lappend starts [measure::array_edge $edges $time] $code
     }
-    set count [llength $codes]
+    return [measure::levels $starts $times $values $guard $from]
+}
+
+# Level of each code just before the next one starts
+proc measure::levels {starts times values guard {from 0}} {
     set result {}
+    set count [expr {[llength $starts] / 2}]
     for {set index 0} {$index < $count - 1} {incr index} {
-        if {[lindex $starts $index] < $from} continue
-        set sample [expr {[lindex $starts [expr {$index + 1}]] - $guard}]
-        lappend result [lindex $codes $index] [lindex $starts $index] [measure::value_at $times $values $sample]
+        set start [lindex $starts [expr {2 * $index}]]
+        if {$start < $from} continue
+        set sample [expr {[lindex $starts [expr {2 * $index + 2}]] - $guard}]
+        lappend result [lindex $starts [expr {2 * $index + 1}]] $start [measure::value_at $times $values $sample]
     }
     return $result
+}
+
+# Read a d_source file of the decoded macro pins
+# Rows hold a time, aen, arst, therm14 to therm0, mid2 to mid0 and lsb2 to lsb0; the code of each row is returned.
+proc measure::read_drive {path} {
+    if {![file readable $path]} {
+        error "measure: no vector file at $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set schedule {}
+    set row 0
+    set previous_time -1.0
+    foreach line $lines {
+        incr row
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 24} {
+            error "measure: $path row $row has [llength $fields] fields, expected 24"
+        }
+        set time [lindex $fields 0]
+        if {![string is double -strict $time] || $time <= $previous_time} {
+            error "measure: $path row $row has a bad time $time"
+        }
+        set bits {}
+        foreach field [lrange $fields 1 end] {
+            switch -- $field {
+                0s { lappend bits 0 }
+                1s { lappend bits 1 }
+                default { error "measure: $path row $row has a bad bit $field" }
+            }
+        }
+        set units 0
+        foreach bit [lrange $bits 2 16] { incr units $bit }
+        set thermometer [lrange $bits 2 16]
+        if {$thermometer ne [lsort -integer $thermometer]} {
+            error "measure: $path row $row has a thermometer code with a gap"
+        }
+        set code [expr {64 * $units}]
+        foreach bit [lrange $bits 17 22] weight {32 16 8 4 2 1} {
+            incr code [expr {$bit * $weight}]
+        }
+        lappend schedule $time $code [lindex $bits 1]
+        set previous_time $time
+    }
+    if {[llength $schedule] < 6} {
+        error "measure: $path holds fewer than two rows"
+    }
+    return $schedule
+}
+
+# Codes of a drive schedule with the reset open
+proc measure::open_codes {schedule} {
+    set starts {}
+    foreach {time code reset} $schedule {
+        if {!$reset} { lappend starts $time $code }
+    }
+    return $starts
 }
 
 # RMS of a noise density between two frequencies

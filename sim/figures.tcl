@@ -31,6 +31,10 @@ proc figures::schedule {name} {
     return [measure::read_codes [file join $::root sim stimuli $name.vec]]
 }
 
+proc figures::drive {name} {
+    return [measure::open_codes [measure::read_drive [file join $::root sim stimuli $name.vec]]]
+}
+
 # Cut a waveform to a window
 proc figures::window {times values start stop} {
     set cut_times {}
@@ -68,16 +72,15 @@ proc figures::function {folder} {
 }
 
 # Settling of full-scale and mid-scale steps
-# The sequence is 1023, 0, 512, 1023, 512, each held 200 ns.
+# The sequence is 0, 1023, 0, 512, 1023, 512, each held 200 ns from the vector edge.
 proc figures::settle {folder} {
     lassign [figures::load $folder settle] table times
     set out [measure::column $table v(out)]
     set vref [measure::column $table v(xdac.vref)]
-    set edges [figures::edges $table $times]
 
     set starts {}
-    foreach {time code} [figures::schedule settle] {
-        if {$time >= 5.0e-6} { lappend starts [measure::array_edge $edges $time] }
+    foreach {time code} [figures::drive settle] {
+        if {$time >= 0.7e-6} { lappend starts $time }
     }
 
     set settles {}
@@ -85,8 +88,8 @@ proc figures::settle {folder} {
     for {set index 0} {$index < [llength $starts] - 1} {incr index} {
         set start [lindex $starts $index]
         set stop [expr {[lindex $starts [expr {$index + 1}]] - 1e-9}]
+        set final [measure::average $times $out [expr {$stop - 20e-9}] $stop]
         lassign [figures::window $times $out $start $stop] step_times step_values
-        set final [measure::average $step_times $step_values [expr {$stop - 20e-9}] $stop]
         lappend settles [measure::settle_time $step_times $step_values $start $final [expr {0.5 * $figures::lsb}]]
 
         # reference dip below its level before the step
@@ -111,7 +114,7 @@ proc figures::settle {folder} {
 proc figures::dnl {folder} {
     lassign [figures::load $folder dnl] table times
     set out [measure::column $table v(out)]
-    set levels [measure::settled_levels [figures::schedule dnl] [figures::edges $table $times] $times $out 1e-9 5.0e-6]
+    set levels [measure::levels [figures::drive dnl] $times $out 1e-9 0.3e-6]
     set by_code [dict create]
     foreach {code start level} $levels { dict set by_code $code $level }
     lassign [measure::carry_dnl $by_code] worst errors
@@ -128,7 +131,7 @@ proc figures::spur {folder name frequency} {
     lassign [figures::load $folder $name] table times
     set out [measure::column $table v(out)]
     set worst 0.0
-    foreach {label start} {512 5.2e-6 1023 7.4e-6} {
+    foreach {label start} {512 0.4e-6 1023 2.6e-6} {
         set periods [expr {int(round(2.0e-6 * $frequency))}]
         set amplitude [measure::lockin $times $out $frequency $start $periods]
         measure::report spur_code${label}_mv [expr {1e3 * $amplitude}]
@@ -159,14 +162,13 @@ proc figures::wakeup {folder} {
     measure::report sleep_ua [expr {1e6 * (abs($sleep12) + abs($sleep33))}]
 }
 
-# Output drift over 10 us after a line reset
+# Output drift over 10 us after a reset
+# The reset opens at 0.2 us and code 1023 arrives at 0.3 us.
 proc figures::drift {folder} {
     lassign [figures::load $folder drift] table times
     set out [measure::column $table v(out)]
     set vtop [measure::column $table v(xdac.vtop)]
-    set arst [measure::column $table v(arst)]
-    set opening [measure::crossing $times [lmap value $arst {expr {-$value}}] [expr {-0.5 * [figures::supply]}] 5.0e-6]
-    set start [expr {$opening + 0.3e-6}]
+    set start 0.6e-6
     set stop [expr {$start + 10e-6}]
     set change [expr {[measure::value_at $times $out $stop] - [measure::value_at $times $out $start]}]
     measure::report drift_lsb [expr {abs($change) / $figures::lsb}]
@@ -175,16 +177,12 @@ proc figures::drift {folder} {
 }
 
 # Average power of both rails while every bit toggles
-# The window holds 20 whole cycles after ready has risen.
+# The window holds eight whole periods of the 0, 1023 pattern.
 proc figures::power {folder} {
     set table [measure::read_table [file join $folder power.dat]]
     set times [measure::column $table time]
-    set ready [measure::crossing $times [measure::column $table v(ready)] [expr {0.5 * [figures::supply]}] 0]
-    if {$ready > 4.9e-6} {
-        error "figures: ready rose at $ready s, after the power window opens"
-    }
-    set current12 [measure::average $times [measure::column $table i(vsupply12)] 5.0e-6 6.0e-6]
-    set current33 [measure::average $times [measure::column $table i(vsupply33)] 5.0e-6 6.0e-6]
+    set current12 [measure::average $times [measure::column $table i(vsupply12)] 0.4e-6 1.2e-6]
+    set current33 [measure::average $times [measure::column $table i(vsupply33)] 0.4e-6 1.2e-6]
     if {![info exists ::env(SIGNOFF_VDDH)]} {
         error "figures: SIGNOFF_VDDH is not set"
     }

@@ -1,6 +1,7 @@
 SULCA function bench
 
 .include sim/include/bench.spice
+.include sim/include/clock.spice
 .include sim/include/harness.spice
 .include spice/sulca.spice
 
@@ -27,5 +28,6 @@ set wr_vecnames
 save v(out) v(clk)
 tran 0.1n 6.7u 0 5n
 wrdata function.dat v(out) v(clk)
+rusage time
 .endc
 .end

@@ -13,6 +13,11 @@ vreset rst_n 0 {vdd}
 vpowerdown pd 0 0
 vline line_sync 0 0
 
+* top plate held at its code-512 level for the operating point
+* 10 GOhm adds about 4 uVrms above 1 kHz on 1.6 pF, beside about 70 uVrms from the chain.
+vtop_level vtop_source 0 0.5
+rtop_level vtop_source vtop 10g
+
 * current probe of the top plate
 iprobe 0 vtop dc 0 ac 1
 
@@ -21,11 +26,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+* the noise input needs an AC magnitude, or ngspice aborts the analysis
+alter vreference acmag=1
 noise v(out) vreference dec 50 1k 10meg
 setplot noise1
 wrdata noise.dat onoise_spectrum
+alter vreference acmag=0
 ac dec 10 100k 10meg
 let zvtop = mag(v(vtop))
 wrdata vtop.dat zvtop
+rusage time
 .endc
 .end

@@ -1,6 +1,7 @@
 SULCA power-down current bench
 
 .include sim/include/bench.spice
+.include sim/include/clock.spice
 .include build/logic/sulca_logic_cells.spice
 .include spice/sulca.spice
 
@@ -44,5 +45,6 @@ set wr_vecnames
 save i(vsupply12) i(vsupply33) v(clk)
 tran 0.1n 1.5u 0 5n
 wrdata pdcurrent.dat i(vsupply12) i(vsupply33) v(clk)
+rusage time
 .endc
 .end

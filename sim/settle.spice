@@ -1,7 +1,8 @@
 SULCA settling bench
+* The macro is driven at its decoded pins, so the run starts awake and skips the 4 us wake-up.
 
 .include sim/include/bench.spice
-.include sim/include/harness.spice
+.include sim/include/drive.spice
 .include spice/sulca.spice
 
 * supplies through their source impedance
@@ -9,23 +10,17 @@ vsupply12 vdd12_source 0 {vdd}
 rsupply12 vdd12_source vdd12 0.5
 vsupply33 vdd33_source 0 {vddh}
 rsupply33 vdd33_source vdd33 0.5
-* logic reset after start
-vreset rst_source 0 pwl(0 {vdd} 10n {vdd} 10.15n 0 100n 0 100.15n {vdd})
-rreset rst_source rst_n 50
-vpowerdown pd 0 0
-vline line_source 0 pwl(0 0 4.5u 0 4.50015u {vdd} 4.75u {vdd} 4.75015u 0)
-rline line_source line_sync 50
-* code bus and logic
-acodes [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] codes
-.model codes d_source(input_file="$ROOT/sim/stimuli/settle.vec")
-.model sulca_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sulca_logic.vvp"]
+
+* decoded pins from the vector file, awake from the operating point
+.model drive d_source(input_file="$ROOT/sim/stimuli/settle.vec")
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(clk) v(xdac.vref)
-tran 0.1n 6.1u 0 5n
-wrdata settle.dat v(out) v(clk) v(xdac.vref)
+save v(out) v(xdac.vref)
+tran 0.1n 1.75u 0 5n
+wrdata settle.dat v(out) v(xdac.vref)
+rusage time
 .endc
 .end

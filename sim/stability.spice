@@ -81,5 +81,6 @@ let high_im = imag(loop_high)
 wrdata loop.dat ref_re ref_im low_re low_im high_re high_im
 tran 0.02n 500n 0 0.5n
 wrdata step.dat v(out_step)
+rusage time
 .endc
 .end

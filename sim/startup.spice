@@ -22,5 +22,6 @@ set wr_singlescale
 set wr_vecnames
 tran 1n 7u 0 10n
 wrdata startup.dat i(vsense_out) i(vsense_ref)
+rusage time
 .endc
 .end

@@ -293,4 +293,35 @@ test ktc_rejects_zero_capacitance {
     fails {measure::ktc_noise 300.0 0} "positive"
 }
 
+# Decoded drive schedules
+test drive_decodes_codes_and_reset {
+    set schedule [measure::read_drive [file join $cases drive_good.vec]]
+    # 0 in reset, 0, 2 units and 63, 2 units and 1
+    if {$schedule ne {0 0 1 2e-07 0 0 3e-07 191 0 4e-07 129 0}} {
+        error "got $schedule"
+    }
+    if {[measure::open_codes $schedule] ne {2e-07 0 3e-07 191 4e-07 129}} {
+        error "open codes [measure::open_codes $schedule]"
+    }
+}
+test drive_thermometer_gap_fails {
+    fails {measure::read_drive [file join $cases drive_gap.vec]} "gap"
+}
+test drive_short_row_fails {
+    fails {measure::read_drive [file join $cases drive_short_row.vec]} "expected 24"
+}
+test drive_code_file_is_refused {
+    fails {measure::read_drive [file join $cases codes_good.vec]} "expected 24"
+}
+test levels_sample_before_next_start {
+    set starts {100e-9 5 200e-9 6 300e-9 7}
+    set times {0 199e-9 200.5e-9 299e-9 300.5e-9 400e-9}
+    set values {0.1 0.1 0.2 0.2 0.3 0.3}
+    set levels [measure::levels $starts $times $values 1e-9]
+    if {[llength $levels] != 6} { error "got $levels" }
+    near [lindex $levels 2] 0.1 1e-9
+    near [lindex $levels 5] 0.2 1e-9
+    if {[lindex $levels 3] != 6} { error "code [lindex $levels 3]" }
+}
+
 finish

@@ -1,10 +1,6 @@
-* SULCA bench reference, load and clock
+* SULCA bench reference and load
 
 .include sim/include/reference.spice
 
 * line load of 2 pF
 xload out 0 cap_cmim w=36.5u l=36.5u
-
-* clock at 20 MHz, rising at 25 ns + k x 50 ns
-vclock clk_source 0 pulse(0 {vdd} 25n 150p 150p 24.85n 50n)
-rclock clk_source clk 50

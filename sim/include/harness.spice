@@ -11,42 +11,7 @@ alogic [d_rst_n d_pd d_line_sync d_clk d_code9 d_code8 d_code7 d_code6 d_code5
 + d_therm14 d_therm13 d_therm12 d_therm11 d_therm10 d_therm9 d_therm8
 + d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0] sulca_logic
 
-* drive the macro like output cells on vdd12
-.model sulca_cell dac_bridge(out_low=0 out_high={vdd} t_rise=150p t_fall=150p)
-aoutputs [d_ready d_aen d_arst d_lsb2 d_lsb1 d_lsb0 d_mid2 d_mid1 d_mid0
-+ d_therm14 d_therm13 d_therm12 d_therm11 d_therm10 d_therm9 d_therm8
-+ d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0]
-+ [ready c_aen c_arst c_lsb2 c_lsb1 c_lsb0 c_mid2 c_mid1 c_mid0
-+ c_therm14 c_therm13 c_therm12 c_therm11 c_therm10 c_therm9 c_therm8
-+ c_therm7 c_therm6 c_therm5 c_therm4 c_therm3 c_therm2 c_therm1 c_therm0] sulca_cell
+* ready as a cell output
+aready [d_ready] [ready] sulca_cell
 
-* output resistance of the logic cells
-r_aen c_aen aen 1k
-r_arst c_arst arst 1k
-r_lsb0 c_lsb0 lsb0 1k
-r_lsb1 c_lsb1 lsb1 1k
-r_lsb2 c_lsb2 lsb2 1k
-r_mid0 c_mid0 mid0 1k
-r_mid1 c_mid1 mid1 1k
-r_mid2 c_mid2 mid2 1k
-r_therm0 c_therm0 therm0 1k
-r_therm1 c_therm1 therm1 1k
-r_therm2 c_therm2 therm2 1k
-r_therm3 c_therm3 therm3 1k
-r_therm4 c_therm4 therm4 1k
-r_therm5 c_therm5 therm5 1k
-r_therm6 c_therm6 therm6 1k
-r_therm7 c_therm7 therm7 1k
-r_therm8 c_therm8 therm8 1k
-r_therm9 c_therm9 therm9 1k
-r_therm10 c_therm10 therm10 1k
-r_therm11 c_therm11 therm11 1k
-r_therm12 c_therm12 therm12 1k
-r_therm13 c_therm13 therm13 1k
-r_therm14 c_therm14 therm14 1k
-
-* the macro
-xdac vdd12 vdd33 0 vrefin out aen arst
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ therm8 therm9 therm10 therm11 therm12 therm13 therm14
-+ mid0 mid1 mid2 lsb0 lsb1 lsb2 sulca
+.include sim/include/pins.spice

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each reviewer worked a concrete
+case through the plan and reported only faults that could be shown with that case.
+The table keeps each case, what was changed, and the run that now covers it. A case
+whose run is not built yet says so and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The drift budget was stated as 48 nA where 0.293 mV across 1.65 pF in 10 us is
+       48 pA. A reset switch leaking 10 nA moves the output by about 100 LSB in 10 us.
+     - serious
+     - 43 pA into vtop at fast_hot, with va1 counted at 1/8 and va2 at 1/64. The reset
+       switches are hv NMOS with their gate driven to vdd33, VBOT side as source and
+       junction areas given explicitly.
+     - ``drift`` bench at fast_hot, which also prints the slope of vtop
+   * - 2
+     - Power-down current assumed a stopped clock. With clk running at 20 MHz, about 45
+       flops draw roughly 29 uA from clock energy alone.
+     - serious
+     - The logic gates clk at its input while pd is high.
+     - ``pdcurrent`` bench, logic as kit cells, clk running and the code bus toggling
+   * - 3
+     - The VBOT level at the instant the reset opens stays on vtop until the next line
+       reset. VREF 0.5 % low at that edge leaves the whole line 1.7 LSB low, which a
+       bench comparing 5 us with 8 us cannot see.
+     - serious
+     - WAKE lasts 80 cycles, and VREF must be within 0.1 LSB when the reset opens.
+     - ``wakeup`` bench compares the level 5 us after release with the level after a
+       later line reset, and prints the VBOT error at the opening edge
+   * - 4
+     - The stock flow's fill list holds decap cells that leak about 0.84 uA by gate
+       tunnelling, and a synthesised netlist in the bench never contains them.
+     - serious
+     - Fill cells only (fill_1, fill_2, fill_4).
+     - Not built yet: the flow and the routed netlist in ``pdcurrent`` are pending
+   * - 5
+     - The corners paired 1.08 V only with 3.0 V. At 1.08 V with 3.6 V, slow NMOS and
+       fast PMOS, the enable level shifter's NMOS may fail to overpower its PMOS, so the
+       macro never wakes or never sleeps.
+     - serious
+     - A fifth corner, split_cold. The level shifter's NMOS are sized at that corner.
+     - Every row at split_cold; ``wakeup`` also prints the sleep current after pd rises
+       again
+   * - 6
+     - VREF charge was budgeted on a full-scale step. A mid-scale step draws about
+       0.26 pC, up to 0.33 pC with parasitics, and dips 20 pF by 14 mV.
+     - serious
+     - 40 pF or more on VREF and a fast recovery. A VREF-dip term in the model.
+     - ``settle`` bench prints the 0 to 512 and 1023 to 512 steps and the VREF dip; the
+       ``function`` sequence has mid-scale jumps
+   * - 7
+     - Settling closed only at typical. The constant-gm current falls to 0.55 to 0.71 of
+       typical at slow_cold, so slew and GBW give 44 to 53 ns there.
+     - serious
+     - outbuf sized for the slow corners, with a class-AB output stage.
+     - ``settle`` at every corner; ``stability`` prints outbuf slew rate and GBW
+   * - 8
+     - The attenuation rule counted the vtop to va1 coupling as load on va1, but it sits
+       in parallel with Catt1. Each femtofarad moves every major carry by 0.55 LSB.
+     - serious
+     - Catt_k + Cx_k = C(va_k)/7, va wiring under 6 fF each, va1 shielded from vtop.
+     - Project row ``carry_systematic`` on the ``dnl`` bench without mismatch at every
+       corner; ``dnl_major_carry`` on the extracted core once drawn
+   * - 9
+     - The CPU budget left out the break-before-make drivers and the cost of each deck.
+     - minor
+     - Benches that do not exercise the sequencer drive the macro's decoded pins from
+       the operating point, so they skip the 4 us wake-up.
+     - CI prints each bench's CPU time
+   * - 10
+     - VBOT was a fixed fraction of VREF, so restating VREFIN for another g moved VBOT by
+       4 mV.
+     - minor
+     - VREFIN = 0.600 V / g and the VBOT tap are restated together.
+     - ``function`` at every corner, with the code-0 and code-1023 levels printed
+   * - 11
+     - line_sync entered the sequencer unsynchronised. A falling edge inside a flop's
+       setup window can let the state leave LINE while the reset flop still reads high,
+       so the code returns while vtop is still tied to VBOT and the whole line is wrong.
+     - serious
+     - line_sync passes a two-flop synchroniser before any sequencer logic. LINE now
+       follows line_sync by two more cycles at both edges, and the shortest pulse stays
+       four cycles.
+     - ``function`` and ``wakeup`` run the line reset through the synchroniser; the logic
+       bench with asynchronous line_sync is pending

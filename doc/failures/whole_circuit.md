@@ -1,0 +1,29 @@
+# Whole-circuit and bench failures
+
+Each note names the run that showed the failure. Every figure is from the schematic.
+
+## Array gain restated for the real buffer input
+The first whole-circuit function run at typical gave 198.0 mV at code 0 and 809.7 mV at code 1023, a span 2 % wide. The core had been sized with 40 fF for the output buffer input, where the buffer measures about 5.5 fF, so g is 0.9773 and not 0.956.
+VREFIN was restated to 0.6139 V and the VBOT tap to 19 of 58 units. The next run gave a level error of 0.66 mV.
+
+## Reference creeping up under switching
+In the same function run, code 0 stayed at 198.0 mV while the error of the high codes grew with time to 0.8 LSB at full scale (line error 1.026 LSB, limit 1.0). VREF, saved in a rerun, settled at 0.62657 V before the codes and rose by 0.84 mV over 1.6 us of switching. The reference buffer's loop crosses unity near 0.5 MHz, and each switching pulse leaves a tail of about 0.15 mV that decays over 0.3 us, so the tails stack at 20 MS/s.
+The reference buffer is being redesigned for a loop that removes the error within each cycle.
+
+## Reset never asserted in co-simulation
+The logic held every output at zero in its first co-simulation because rst_n was low from time zero and the asynchronous reset never saw a falling edge in Icarus.
+Every bench now starts rst_n high and pulls it low at 10 ns, so the reset has an edge.
+
+## VBOT disturbed by the line reset
+The wake-up bench at typical gave 0.63 LSB between the level 5 us after release and the level after a later line reset. VBOT was within 0.004 mV of its final value when the wake-up reset opened, but rose by 0.44 mV when the line reset closed on vtop and recovered with about 0.34 us, from the 49 kOhm of the tap against about 7 pF. The line reset opened after 150 ns, so the line kept the error.
+The tap must be stiffer: more string current and wider units.
+
+## Transient stops at code edges of the vector-driven benches
+The power and dnl benches, which drive the decoded pins from a d_source file, stopped with "timestep too small" at a code edge, each time naming vrefin, the reference buffer's input. Moving the edge times off round values did not help, and the same edges pass in the co-simulated function bench. The run is repeated with the redesigned reference buffer.
+
+## Noise bench operating point
+The first noise run failed its operating point because vtop has no DC path with the reset open. The bench now holds vtop at its code-512 level through 10 GOhm, which adds about 4 uVrms above 1 kHz.
+The noise analysis still aborted with "too many iterations" until its input source had an AC magnitude. The deck now sets it to 1 for .noise and back to 0 for the capacitance run.
+
+## Logic as kit cells too slow for long runs
+The synthesised logic, 135 kit cells, took about 84 s of CPU for 300 ns in ngspice, about 14 s a clock cycle, so a power run through the 80-cycle wake-up would take about 25 minutes. The power-down bench keeps the kit cells because its clock is gated. The active power bench drives the decoded pins instead, so the logic cells' own power is not in that figure.
