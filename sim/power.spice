@@ -12,7 +12,7 @@ vsupply33 vdd33_source 0 {vddh}
 rsupply33 vdd33_source vdd33 0.5
 
 * every bit toggling each cycle
-.model drive d_source(input_file="$ROOT/sim/stimuli/power.vec")
+.include sim/stimuli/power.spice
 
 .control
 set num_threads=1

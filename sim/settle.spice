@@ -11,8 +11,8 @@ rsupply12 vdd12_source vdd12 0.5
 vsupply33 vdd33_source 0 {vddh}
 rsupply33 vdd33_source vdd33 0.5
 
-* decoded pins from the vector file, awake from the operating point
-.model drive d_source(input_file="$ROOT/sim/stimuli/settle.vec")
+* decoded pins, awake from the operating point
+.include sim/stimuli/settle.spice
 
 .control
 set num_threads=1

@@ -1,14 +1,5 @@
 * SULCA pins from digital nets
 
-* drive the macro like output cells on vdd12
-.model sulca_cell dac_bridge(out_low=0 out_high={vdd} t_rise=150p t_fall=150p)
-aoutputs [d_aen d_arst d_lsb2 d_lsb1 d_lsb0 d_mid2 d_mid1 d_mid0
-+ d_therm14 d_therm13 d_therm12 d_therm11 d_therm10 d_therm9 d_therm8
-+ d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0]
-+ [c_aen c_arst c_lsb2 c_lsb1 c_lsb0 c_mid2 c_mid1 c_mid0
-+ c_therm14 c_therm13 c_therm12 c_therm11 c_therm10 c_therm9 c_therm8
-+ c_therm7 c_therm6 c_therm5 c_therm4 c_therm3 c_therm2 c_therm1 c_therm0] sulca_cell
-
 * output resistance of the logic cells
 r_aen c_aen aen 1k
 r_arst c_arst arst 1k

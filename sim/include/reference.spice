@@ -3,5 +3,7 @@
 * restated with the array gain g = 0.9773: VREFIN = 0.600 V / g
 .param vrefin_volts=0.6139
 
+* the reference source is decoupled at the pin, as a bench supply would be
 vreference vrefin_source 0 {vrefin_volts}
 rreference vrefin_source vrefin 1k
+xdecouple vrefin 0 cap_cmim w=82u l=82u

@@ -47,13 +47,14 @@ device MD4  hvn  {gate en33b vss vss}       {w 0.3u l 0.45u}     "minimum, holds
 
 # Tap the string at 19 of 58 units
 # The tap sits 1.1 mV above (g/3) VREF to cancel the charge that the reset switches inject into vtop.
-set unit {w 1u l 14.5u}
+# Wide units keep the tap near 4.9 kOhm, so the charge that a line reset dumps on vbot settles in about 35 ns.
+set unit {w 10u l 14.5u}
 set top 39
 set bottom 19
 for {set index 1} {$index <= $top} {incr index} {
   set upper [expr {$index == 1 ? "vref" : "t[expr {$index - 1}]"}]
   set lower [expr {$index == $top ? "vbot" : "t$index"}]
-  device RTOP$index rppd [list $upper $lower] $unit "string unit, 3.8 kOhm, 2.8 uA in 58 units"
+  device RTOP$index rppd [list $upper $lower] $unit "string unit, 0.38 kOhm, 28 uA in 58 units"
 }
 for {set index 1} {$index <= $bottom} {incr index} {
   set upper [expr {$index == 1 ? "vbot" : "b[expr {$index - 1}]"}]

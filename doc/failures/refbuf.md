@@ -26,3 +26,22 @@ RZ at 80 Ohm raised the recovery time constant at slow_hot from 8.4 to 8.9 ns. A
 
 ## refbuf: power over budget from the bias current
 With the bias at 10.39 uA, the refbuf, which draws 33 units of the bias current, took 1.104 mW at typical. RB was lengthened from 42 to 43 um, which gives 10.03 uA, and the refbuf now takes 1.0999 mW. The string current does not change the supply current because the output stage is class A.
+
+
+## VREF creeps under the real array switching
+With the 0.5 MHz loop and the class-A M5 output, VREF at the end of each 50 ns cycle rose by up to 0.82 mV over the 32-code sequence at typical, and a train of 0.33 pC pulses every 50 ns gave 0.93 mV.
+The loop sets the time average of VREF, so the dip area of each step (Q/gm of M5, about 54 pV s) comes back as a tail of about 0.2 mV that decays over 0.3 us, and at 20 MS/s the tails add up to the mean dip, about Q/(gm T).
+A larger CL does not help because the dip area does not depend on CL. The fix is a loop that settles within one cycle, with an output stage whose 1/gm keeps the dip area small.
+
+## faster Miller loop on the class-A stage
+CC was cut to 1.35 pF with a 40 uA tail (UGF 9.8 MHz, PM 57 deg). The pulse train still left 0.25 mV, and the dip at 30 ns was -2.2 mV instead of -0.18 mV.
+With a small CC, M5 is no longer diode-connected through CC at high frequency, so the local 1/gm recovery is lost while the loop is still too slow for the cycle.
+The fix was to drive vref from an NMOS source follower inside the loop, as the next note describes.
+
+## push-pull output by coupling the MPO gate to the first stage
+With CF from the first-stage output to the MPO gate and the faster loop, PSRR at 1 MHz fell to 21 dB (limit 30 dB), because the MPO gate follows a ground-referenced node and vdd33 ripple becomes output current.
+The change was dropped. The PMOS mirrors keep CF to vdd33.
+
+## follower output at 300 uA
+An NMOS follower (MF) at 300 uA with a 20 uA tail reached UGF 11 MHz and PM 57 deg, but the pulse train still left 0.2 mV and the noise was 75 uVrms.
+The follower current was raised to 360 uA, the second stage to 80 uA so that the gate pole sits above 50 MHz, and the input pair was doubled (M1 and M2 m 8 at 20 uA each). With CC at 1.45 pF and RZ at 3.1 kOhm the train leaves 7 uV at slow_hot, where CC at 1.8 pF had left 0.11 mV.

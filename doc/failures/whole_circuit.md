@@ -8,7 +8,7 @@ VREFIN was restated to 0.6139 V and the VBOT tap to 19 of 58 units. The next run
 
 ## Reference creeping up under switching
 In the same function run, code 0 stayed at 198.0 mV while the error of the high codes grew with time to 0.8 LSB at full scale (line error 1.026 LSB, limit 1.0). VREF, saved in a rerun, settled at 0.62657 V before the codes and rose by 0.84 mV over 1.6 us of switching. The reference buffer's loop crosses unity near 0.5 MHz, and each switching pulse leaves a tail of about 0.15 mV that decays over 0.3 us, so the tails stack at 20 MS/s.
-The reference buffer is being redesigned for a loop that removes the error within each cycle.
+The reference buffer now drives VREF from an NMOS source follower inside a 12 to 17 MHz loop, so each step's error is removed within the cycle (see the reference buffer notes).
 
 ## Reset never asserted in co-simulation
 The logic held every output at zero in its first co-simulation because rst_n was low from time zero and the asynchronous reset never saw a falling edge in Icarus.
@@ -16,10 +16,11 @@ Every bench now starts rst_n high and pulls it low at 10 ns, so the reset has an
 
 ## VBOT disturbed by the line reset
 The wake-up bench at typical gave 0.63 LSB between the level 5 us after release and the level after a later line reset. VBOT was within 0.004 mV of its final value when the wake-up reset opened, but rose by 0.44 mV when the line reset closed on vtop and recovered with about 0.34 us, from the 49 kOhm of the tap against about 7 pF. The line reset opened after 150 ns, so the line kept the error.
-The tap must be stiffer: more string current and wider units.
+The string now carries 28 uA in units 10 um wide, which puts the tap near 4.9 kOhm and the recovery near 35 ns.
 
 ## Transient stops at code edges of the vector-driven benches
-The power and dnl benches, which drive the decoded pins from a d_source file, stopped with "timestep too small" at a code edge, each time naming vrefin, the reference buffer's input. Moving the edge times off round values did not help, and the same edges pass in the co-simulated function bench. The run is repeated with the redesigned reference buffer.
+The power and dnl benches, which drive the decoded pins from a d_source file, stopped with "timestep too small" at a code edge, each time naming vrefin, the reference buffer's input. Moving the edge times off round values did not help. The bench reference reached vrefin through 1 kOhm into the input gate alone, so that node had almost no capacitance.
+Decoupling the bench reference with 10 pF let one power run finish, but the dnl run still stopped at 2.8 us. Every stop fell on a pre-scheduled d_source event feeding a dac_bridge, which the co-simulated logic never produces. The driven benches now take plain PWL sources with 150 ps edges, written by the same vector generator, and they run through. The 10 pF stays, as a bench supply would have it.
 
 ## Noise bench operating point
 The first noise run failed its operating point because vtop has no DC path with the reset open. The bench now holds vtop at its code-512 level through 10 GOhm, which adds about 4 uVrms above 1 kHz.

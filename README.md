@@ -1,0 +1,96 @@
+# SULCA
+
+SULCA is a 10-bit, 20 MS/s switched-capacitor DAC hard macro for an image-sensor readout
+chip on IHP SG13G2. It drives the column test-injection and black-level line, a 2 pF on-chip
+load, from 200 mV to 800 mV. It sleeps between frames behind a power-down pin with a defined
+wake-up, resets its top plate in every line blanking, and has no trim.
+
+The conversion is a split-segmented charge divider of cap_cmim units. Fifteen thermometer
+units of 64 LSB sit on the top plate. Two 3-bit binary segments hang below it, each behind an
+attenuation capacitor of about 8 Cu/7, so a unit on each lower node weighs exactly 1/8 of a
+unit on the node above. Every bottom plate is switched to VREF or ground, so switching charge
+returns to a supply and never to the output.
+
+```
+                 vrefin (bench reference, 1 kOhm)
+                    |
+  vdd33 --> bias --+--> refbuf --> VREF (40 pF) ----+
+            |  en33, ibref      |                   |
+            |                   +--> VBOT tap --+   |
+            |                                   |   v
+            |                    reset switches +-> core: 15 + 7 + 7 units, 21 switches
+            |                                         |  vtop
+            +--> ibout ----------------------------> outbuf --> out (2 pF)
+                                                      ^
+  clk, code[9:0], pd, rst_n, line_sync --> logic -----+ therm, mid, lsb, arst, aen, ready
+```
+
+## Results
+
+The table is filled from the sign-off run named below it. Every figure is from the schematic
+with estimated wire loads, because the core is not drawn yet.
+
+RESULTS_TABLE
+
+## Using it
+
+You need the machine's ngspice, xschem, Icarus Verilog, Yosys, Tcl and the IHP SG13G2 PDK
+under `PDK_ROOT` (default `/opt/pdk`), and the `signoff` command.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds everything (netlists from xschem, the core cell, the logic for co-simulation and as kit cells) and runs the whole circuit through the function bench at the typical corner. |
+| `make test` | Runs the tests of the project's own measurements, which CI calls. |
+
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run
+signoff/sulca.toml` runs every bench at the five corners with a 30-sample mismatch run where
+matching matters, and holds each figure to the specification. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+`signoff/pending`, which lists every row not met or not built with its reason. While you work,
+`signoff sim signoff/sulca.toml BENCH --corner typical` runs one bench at one corner.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd12 | supply | 1.08 to 1.32 V | logic, pre-drivers |
+| vdd33 | supply | 3.0 to 3.6 V | bias, buffers, reset gate drive |
+| vss | ground | 0 V | |
+| vrefin | input | 0.600 V / g = 0.6139 V | bench reference, through its source impedance |
+| out | output | 0.2 to 0.8 V | into 2 pF, pulled to vss in power-down |
+| clk | input | 1.2 V | 20 MHz sample clock, may keep running in power-down |
+| code[9:0] | input | 1.2 V | sampled on the rising edge of clk |
+| line_sync | input | 1.2 V | high during line blanking, synchronised inside |
+| pd | input | 1.2 V | high puts the macro to sleep, asynchronously |
+| rst_n | input | 1.2 V | asynchronous logic reset |
+| ready | output | 1.2 V | high while out follows code |
+
+The analog macro `sulca` in `spice/sulca.spice` takes the decoded pins (therm, mid, lsb,
+arst, aen) from the logic `sulca_logic` in `rtl/`.
+
+## Operation
+
+A code is captured by the input register, decoded and captured again by the array
+register, so every bottom plate switches on the same clock edge, two cycles after the code
+was sampled. When pd falls, the clock gate opens and the release passes a two-flop
+synchroniser. The sequencer then raises aen and holds the array in reset for 80 cycles while
+VREF settles, releases the reset, and one cycle later takes the code and raises ready.
+
+In line blanking, line_sync passes its own two-flop synchroniser. The array takes code 0 on
+the next edge and the reset closes one cycle later. When line_sync falls, the reset opens and
+the code returns one cycle after that. The reset is closed for one cycle less than the
+synchronised line_sync pulse, which must last four cycles or more.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf schematics; `xschem/draw/` holds the device tables that generate them |
+| `spice/` | the core array above its leaves, and the top level |
+| `rtl/` | the logic in SystemVerilog |
+| `flow/` | synthesis onto kit cells and the netlist conversion for ngspice |
+| `sim/` | one testbench per row, shared includes, stimulus vectors, and `figures.tcl` |
+| `lib/` | the measurements (settling, lock-in, carry DNL, loop margin, noise) |
+| `tests/` | tests of the measurements, their cases, and the planted faults |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | the design review and the notes on design failures |
