@@ -59,7 +59,7 @@ build/logic/sulca_logic_cells.spice: build/logic/sulca_logic_cells.v flow/cells_
 
 # run the measurement tests
 test:
-	tclsh tests/test_measure.tcl
+	tclsh tests/run.tcl
 
 clean:
 	rm -rf build

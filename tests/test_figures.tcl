@@ -1,0 +1,163 @@
+# Bench figure tests
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib measure.tcl]
+source [file join $root tests harness.tcl]
+
+set pi [expr {acos(-1.0)}]
+set lsb [expr {0.6 / 1024.0}]
+set env(SIGNOFF_VDD) 1.2
+set env(SIGNOFF_VDDH) 3.3
+set env(SIGNOFF_TEMP) 25
+
+# Make an empty scratch folder
+proc scratch {name} {
+    set folder [file join [pwd] build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Write a wrdata-style table
+proc write_table {path names rows} {
+    set channel [open $path w]
+    puts $channel " [join $names {  }]"
+    foreach row $rows {
+        puts $channel " [join [lmap value $row {format %.12e $value}] {  }]"
+    }
+    close $channel
+}
+
+# Run the figure script and return its figures as a dict
+proc figures {bench folder} {
+    set output [exec tclsh [file join $::root sim figures.tcl] $bench $folder]
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# Ideal output level of a code
+proc ideal {code} {
+    return [expr {0.2 + $code * 0.6 / 1024.0}]
+}
+
+# Function: levels follow the array edge, one code off the line
+test function_finds_a_bowed_code {
+    set folder [scratch function]
+    set schedule [measure::read_codes [file join $::root sim stimuli function.vec]]
+    # clock rising at 25 ns + k x 50 ns; each code reaches the array on the second edge after it
+    set changes {}
+    foreach {time code} $schedule {
+        set edge [expr {ceil(($time - 25e-9) / 50e-9 + 1e-6) * 50e-9 + 25e-9}]
+        if {$edge <= $time} { set edge [expr {$edge + 50e-9}] }
+        lappend changes [expr {$edge + 50e-9}] $code
+    }
+    set rows {}
+    for {set step 0} {$step <= 6700} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set phase [expr {fmod($time - 25e-9 + 50e-9, 50e-9)}]
+        set clock [expr {$phase < 25e-9 ? 1.2 : 0.0}]
+        set code 0
+        foreach {start value} $changes {
+            if {$time >= $start} { set code $value }
+        }
+        set level [ideal $code]
+        if {$code == 682} { set level [expr {$level + 1.5 * $::lsb}] }
+        lappend rows [list $time $level $clock]
+    }
+    write_table [file join $folder function.dat] {time v(out) v(clk)} $rows
+    set result [figures function $folder]
+    near [dict get $result line_error_lsb] 1.5 0.01
+    near [dict get $result level_error_mv] [expr {1.5e3 * $::lsb}] 0.01
+    near [dict get $result code0_mv] 200.0 0.01
+    near [dict get $result code1023_mv] [expr {1e3 * [ideal 1023]}] 0.01
+}
+
+# Carry DNL: one carry wide by 0.3 LSB
+test dnl_reports_the_wide_carry {
+    set folder [scratch dnl]
+    set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli dnl.vec]]]
+    set rows {}
+    for {set step 0} {$step <= 3650} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set code 0
+        foreach {start value} $starts {
+            if {$time >= $start} { set code $value }
+        }
+        set level [ideal $code]
+        if {$code >= 320} { set level [expr {$level + 0.3 * $::lsb}] }
+        lappend rows [list $time $level]
+    }
+    write_table [file join $folder dnl.dat] {time v(out)} $rows
+    set result [figures dnl $folder]
+    near [dict get $result carry_dnl_lsb] 0.3 0.01
+    near [dict get $result carry5_lsb] 0.3 0.01
+    near [dict get $result carry6_lsb] 0.0 0.01
+}
+
+# Spur: a known tone in each code window
+test spur_takes_the_larger_window {
+    set folder [scratch spur]
+    set rows {}
+    for {set step 0} {$step <= 47500} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        set amplitude [expr {$time < 2.5e-6 ? 0.2e-3 : 0.1e-3}]
+        lappend rows [list $time [expr {0.5 + $amplitude * sin(2 * $::pi * 5e6 * $time)}]]
+    }
+    write_table [file join $folder spur12.dat] {time v(out)} $rows
+    set result [figures spur12 $folder]
+    near [dict get $result spur_mv] 0.2 0.002
+    near [dict get $result spur_code1023_mv] 0.1 0.002
+}
+
+# Settle: exponential steps of 3 ns from each vector edge
+test settle_measures_from_the_vector_edge {
+    set folder [scratch settle]
+    set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli settle.vec]]]
+    set rows {}
+    set tau 3e-9
+    for {set step 0} {$step <= 17500} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        set level [ideal 0]
+        set previous [ideal 0]
+        foreach {start code} $starts {
+            if {$time >= $start} {
+                set target [ideal $code]
+                set level [expr {$target + ($previous - $target) * exp(-($time - $start) / $tau)}]
+                set previous $target
+            }
+        }
+        lappend rows [list $time $level 0.6]
+    }
+    write_table [file join $folder settle.dat] {time v(out) v(xdac.vref)} $rows
+    set result [figures settle $folder]
+    # a full-scale step of 1023 LSB falls to 0.5 LSB after tau x ln(2046)
+    near [dict get $result settle_ns] [expr {3.0 * log(2046.0)}] 0.2
+    near [dict get $result mid_up_ns] [expr {3.0 * log(1024.0)}] 0.2
+}
+
+# Power: constant rail currents
+test power_weights_each_rail_by_its_supply {
+    set folder [scratch power]
+    set rows {}
+    for {set step 0} {$step <= 135} {incr step} {
+        lappend rows [list [expr {$step * 10e-9}] -1e-3 -0.5e-3]
+    }
+    write_table [file join $folder power.dat] {time i(vsupply12) i(vsupply33)} $rows
+    set result [figures power $folder]
+    near [dict get $result active_mw] [expr {1.2 + 1.65}] 0.001
+}
+
+# Missing or unknown input
+test figures_fail_without_a_table {
+    set folder [scratch empty]
+    fails {figures dnl $folder} "no table"
+}
+test figures_fail_on_an_unknown_bench {
+    fails {figures nothing [scratch unknown]} "unknown bench"
+}
+
+finish
