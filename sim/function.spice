@@ -17,8 +17,7 @@ vpowerdown pd 0 0
 vline line_source 0 pwl(0 0 4.5u 0 4.50015u {vdd} 4.75u {vdd} 4.75015u 0)
 rline line_source line_sync 50
 * code bus and logic
-acodes [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] codes
-.model codes d_source(input_file="$ROOT/sim/stimuli/function.vec")
+.include sim/stimuli/function.spice
 .model sulca_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sulca_logic.vvp"]
 
 .control

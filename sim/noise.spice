@@ -25,7 +25,6 @@ iprobe 0 vtop dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
 * the noise input needs an AC magnitude, or ngspice aborts the analysis
 alter vreference acmag=1
 noise v(out) vreference dec 50 1k 10meg

@@ -19,8 +19,7 @@ rpowerdown pd_source pd 50
 vline line_source 0 pwl(0 0 6.0u 0 6.00015u {vdd} 6.25u {vdd} 6.25015u 0)
 rline line_source line_sync 50
 * code bus and logic
-acodes [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] codes
-.model codes d_source(input_file="$ROOT/sim/stimuli/wake.vec")
+.include sim/stimuli/wake.spice
 .model sulca_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sulca_logic.vvp"]
 
 .control

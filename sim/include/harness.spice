@@ -1,8 +1,10 @@
 * SULCA with its logic
 
-* bridge the control pins into the logic
-.model sulca_pin adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=20p fall_delay=20p)
-apins [rst_n pd line_sync clk] [d_rst_n d_pd d_line_sync d_clk] sulca_pin
+* bridge the control pins and the code bus into the logic
+* One threshold at vdd/2, so no edge passes through an unknown state that Verilog would count as a second edge.
+.model sulca_pin adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
+apins [rst_n pd line_sync clk code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
++ [d_rst_n d_pd d_line_sync d_clk d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sulca_pin
 
 * run the logic in Icarus
 alogic [d_rst_n d_pd d_line_sync d_clk d_code9 d_code8 d_code7 d_code6 d_code5

@@ -28,3 +28,7 @@ The noise analysis still aborted with "too many iterations" until its input sour
 
 ## Logic as kit cells too slow for long runs
 The synthesised logic, 135 kit cells, took about 84 s of CPU for 300 ns in ngspice, about 14 s a clock cycle, so a power run through the 80-cycle wake-up would take about 25 minutes. The power-down bench keeps the kit cells because its clock is gated. The active power bench drives the decoded pins instead, so the logic cells' own power is not in that figure.
+
+## Unknown code bus at slow_cold
+The function bench at slow_cold read 799 mV for every code. Its direct operating point failed, because the logic's outputs are unknown before Icarus runs, and ngspice fell back to a transient operating point. The d_source of the code bus then never delivered its values, so the code bus stayed unknown and every bottom plate went to VREF. The wake-up bench passed at that corner only because its code was 1023. The edges of the control pins also passed through the bridges' unknown band, and Verilog counted 0 to X and X to 1 as two rising edges, so the wake-up count ran short.
+The code bus is now a set of PWL sources written by the vector generator, and every bridge into the logic has one threshold at vdd/2. The function bench at slow_cold then gave 0.46 mV. Its operating point still falls back to the transient method, which signoff notes, and the logic's reset then sets every state.
