@@ -174,6 +174,13 @@ proc figures::drift {folder} {
     measure::report drift_lsb [expr {abs($change) / $figures::lsb}]
     set slope [expr {([measure::value_at $times $vtop $stop] - [measure::value_at $times $vtop $start]) / 10e-6}]
     measure::report vtop_slope_v_per_s $slope
+
+    # off current of the reset switches into vtop, va1 weighing 1/8 and va2 1/64
+    set off 0.0
+    foreach column {reset_vtop reset_va1 reset_va2} weight {1.0 0.125 0.015625} {
+        set off [expr {$off + $weight * [measure::average $times [measure::column $table $column] $start $stop]}]
+    }
+    measure::report off_pa [expr {1e12 * abs($off)}]
 }
 
 # Average power of both rails while every bit toggles

@@ -151,6 +151,22 @@ test power_weights_each_rail_by_its_supply {
     near [dict get $result active_mw] [expr {1.2 + 1.65}] 0.001
 }
 
+# Drift: a known ramp and known switch currents
+test drift_reports_change_and_weighted_current {
+    set folder [scratch drift]
+    set rows {}
+    for {set step 0} {$step <= 1100} {incr step} {
+        set time [expr {$step * 10e-9}]
+        # 0.3 mV in 10 us is 0.512 LSB; 8 pA, 16 pA and 64 pA weigh 8 + 2 + 1 pA
+        lappend rows [list $time [expr {0.8 - 30.0 * $time}] [expr {0.8 - 30.0 * $time}] 8e-12 16e-12 64e-12]
+    }
+    write_table [file join $folder drift.dat] {time v(out) v(xdac.vtop) reset_vtop reset_va1 reset_va2} $rows
+    set result [figures drift $folder]
+    near [dict get $result drift_lsb] [expr {0.3e-3 / $::lsb}] 0.001
+    near [dict get $result off_pa] 11.0 0.01
+    near [dict get $result vtop_slope_v_per_s] -30.0 0.01
+}
+
 # Missing or unknown input
 test figures_fail_without_a_table {
     set folder [scratch empty]

@@ -27,10 +27,45 @@ returns to a supply and never to the output.
 
 ## Results
 
-The table is filled from the sign-off run named below it. Every figure is from the schematic
-with estimated wire loads, because the core is not drawn yet.
+Figures come from one CI run of `.ci/run` on a clean clone of commit ae69bc3 with eight
+cores (`signoff run signoff/sulca.toml`, 18.5 minutes, 130 CPU minutes). Every figure is from
+the schematic with estimated wire loads, because the core is not drawn yet. The worst corner
+is the one with the worst figure; mismatch samples run at typical only.
 
-RESULTS_TABLE
+| Row | Limit | Typical | Worst (corner) | Status |
+|---|---|---|---|---|
+| function_typical, line error of the 32-code sequence | at most 1 LSB | 0.058 LSB | typical only | met, schematic |
+| function, level error against 200 mV + code x 600 mV / 1024 | at most 12 mV | 1.47 mV | 2.35 mV (fast_hot) | met, schematic |
+| settling, full-scale step to 0.5 LSB | at most 40 ns | 27.6 ns | 34.6 ns (slow_hot) | met, schematic |
+| dnl_major_carry, 30 mismatch samples | at most 0.5 LSB | 0.377 LSB (worst sample) | typical only | met, schematic |
+| carry_systematic (project row), no mismatch | at most 0.15 LSB | 0.010 LSB | 0.019 LSB (fast_hot) | met, schematic |
+| spur_1v2, 20 mV at 5 MHz on vdd12 | at most 0.29 mV | 0.0008 mV | 0.0011 mV (slow_hot) | met, schematic |
+| spur_3v3, 20 mV at 1 MHz on vdd33 | at most 1.5 mV | 0.150 mV | 0.184 mV (slow_hot) | met, schematic |
+| wakeup, error 5 us after release | at most 0.5 LSB | 0.010 LSB | 0.018 LSB (slow_hot) | met, schematic |
+| drift over 10 us after a reset | at most 0.5 LSB | | 0.0005 LSB (fast_hot only) | met, schematic |
+| active_power, every bit toggling | at most 4 mW | 3.03 mW | typical only | met, schematic, logic cells excluded |
+| pd_current, clk and code running | at most 2 uA | | 1.99 uA (fast_hot only) | met, schematic, logic as kit cells |
+| noise, estimate from .noise plus kT/C | at most 200 uVrms | 87.8 uVrms | 99.3 uVrms (slow_hot) | met, schematic estimate |
+| refbuf_phase_margin | at least 60 deg | 68.5 deg | 66.1 deg (fast_hot) | met, schematic |
+| outbuf_phase_margin | at least 60 deg | 64.8 deg | 60.8 deg (fast_hot) | met, schematic |
+| bias_startup | at most 1 us | 0.18 us | 0.20 us (slow_hot) | met, schematic |
+| spur_1v2_stretch | at most 0.15 mV | 0.0008 mV | 0.0011 mV (slow_hot) | met, schematic (stretch) |
+| sfdr, model | at least 62 dBc | | | pending, the model is not built |
+| sfdr_stretch, model | at least 68 dBc | | | not measured, the model is not built |
+| model_agreement | at most 0.3 LSB | | | pending, the model is not built |
+| logic_bench, logic_reset | 0 | | | pending, not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | pending, the flow is not built |
+
+The drift bench also prints the off current of the reset switches into vtop, with va1 weighted
+by 1/8 and va2 by 1/64. It was added after that run, and a run of the drift bench alone at
+fast_hot (`signoff sim signoff/sulca.toml drift --corner fast_hot`, schematic) gave 0.013 pA
+against the 43 pA budget.
+
+Two rows pass with little margin. The power-down current is 1.99 uA at fast_hot, almost all
+of it on vdd12. While the clock is gated low, the input flops' master latches stay
+transparent, so the toggling code bus keeps switching them. The line error at fast_hot is
+0.94 LSB, although its limit applies at typical only. The active power figure excludes the
+logic cells' own power, because the bench drives the decoded pins directly.
 
 ## Using it
 
