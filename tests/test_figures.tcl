@@ -167,6 +167,118 @@ test drift_reports_change_and_weighted_current {
     near [dict get $result vtop_slope_v_per_s] -30.0 0.01
 }
 
+# Spur: the larger tone in the second window
+test spur_takes_the_larger_window_when_late {
+    set folder [scratch spur_late]
+    set rows {}
+    for {set step 0} {$step <= 47500} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        set amplitude [expr {$time < 2.5e-6 ? 0.1e-3 : 0.25e-3}]
+        lappend rows [list $time [expr {0.5 + $amplitude * sin(2 * $::pi * 5e6 * $time)}]]
+    }
+    write_table [file join $folder spur12.dat] {time v(out)} $rows
+    set result [figures spur12 $folder]
+    near [dict get $result spur_mv] 0.25 0.002
+    near [dict get $result spur_code512_mv] 0.1 0.002
+}
+
+# Settle: a slow falling edge and a fast rising one
+proc settle_table {folder rising falling} {
+    set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli settle.vec]]]
+    set rows {}
+    for {set step 0} {$step <= 17500} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        set level [ideal 0]
+        set previous [ideal 0]
+        foreach {start code} $starts {
+            if {$time >= $start} {
+                set target [ideal $code]
+                set tau [expr {$target > $previous ? $rising : $falling}]
+                set level [expr {$target + ($previous - $target) * exp(-($time - $start) / $tau)}]
+                set previous $target
+            }
+        }
+        lappend rows [list $time $level 0.6]
+    }
+    write_table [file join $folder settle.dat] {time v(out) v(xdac.vref)} $rows
+}
+test settle_takes_the_slower_direction {
+    set folder [scratch settle_fall]
+    settle_table $folder 2e-9 4e-9
+    set result [figures settle $folder]
+    near [dict get $result settle_ns] [expr {4.0 * log(2046.0)}] 0.2
+    near [dict get $result rise_ns] [expr {2.0 * log(2046.0)}] 0.2
+    set folder [scratch settle_rise]
+    settle_table $folder 4e-9 2e-9
+    set result [figures settle $folder]
+    near [dict get $result settle_ns] [expr {4.0 * log(2046.0)}] 0.2
+    near [dict get $result fall_ns] [expr {2.0 * log(2046.0)}] 0.2
+}
+
+# Stability: the worse output loop in either position
+proc loop_table {folder low_pole high_pole} {
+    # each loop is 60 MHz / (jf (1 + jf / pole)) and the reference loop has a far pole
+    set rows {}
+    for {set point 0} {$point <= 400} {incr point} {
+        set f [expr {1e5 * pow(10, $point / 100.0)}]
+        set row [list $f]
+        foreach pole [list 1e12 $low_pole $high_pole] {
+            set x [expr {$f / 60e6}]
+            set y [expr {$f / $pole}]
+            # 1 / (j x (1 + j y)) = (-y - j) / (x (1 + y^2))
+            lappend row [expr {-$y / ($x * (1 + $y * $y))}] [expr {-1.0 / ($x * (1 + $y * $y))}]
+        }
+        lappend rows $row
+    }
+    write_table [file join $folder loop.dat] {frequency ref_re ref_im low_re low_im high_re high_im} $rows
+    set rows {}
+    for {set step 0} {$step <= 5000} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        set level [expr {$time < 100e-9 ? 0.2 : ($time < 110e-9 ? 0.2 + 0.06e9 * ($time - 100e-9) : ($time < 300e-9 ? 0.8 : ($time < 310e-9 ? 0.8 - 0.06e9 * ($time - 300e-9) : 0.2)))}]
+        lappend rows [list $time $level]
+    }
+    write_table [file join $folder step.dat] {time v(out_step)} $rows
+}
+test stability_takes_the_worse_output_loop {
+    # a second pole at fu gives 51.83 deg, one at 2 fu gives 65.5 deg
+    set folder [scratch loop_low]
+    loop_table $folder 60e6 120e6
+    set result [figures stability $folder]
+    near [dict get $result outbuf_pm_deg] 51.83 0.3
+    near [dict get $result refbuf_pm_deg] 90.0 0.3
+    near [dict get $result outbuf_slew_v_per_us] 60.0 0.5
+    set folder [scratch loop_high]
+    loop_table $folder 120e6 60e6
+    set result [figures stability $folder]
+    near [dict get $result outbuf_pm_deg] 51.83 0.3
+}
+
+# Start-up: the slower of the ramp and the release, on either sensed current
+proc startup_table {folder ramp release} {
+    set rows {}
+    for {set step 0} {$step <= 7000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        if {$time < 3e-6} {
+            set current [expr {-10e-6 * (1 - exp(-$time / $ramp))}]
+        } elseif {$time < 5e-6} {
+            set current 0.0
+        } else {
+            set current [expr {-10e-6 * (1 - exp(-($time - 5e-6) / $release))}]
+        }
+        lappend rows [list $time $current $current]
+    }
+    write_table [file join $folder startup.dat] {time i(vsense_out) i(vsense_ref)} $rows
+}
+test startup_takes_the_slower_event {
+    # 5 % of final after tau x ln(20)
+    set folder [scratch startup_ramp]
+    startup_table $folder 100e-9 50e-9
+    near [dict get [figures startup $folder] start_us] [expr {0.1 * log(20.0)}] 0.003
+    set folder [scratch startup_release]
+    startup_table $folder 50e-9 100e-9
+    near [dict get [figures startup $folder] start_us] [expr {0.1 * log(20.0)}] 0.003
+}
+
 # Missing or unknown input
 test figures_fail_without_a_table {
     set folder [scratch empty]

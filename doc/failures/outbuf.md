@@ -1,5 +1,7 @@
 # Output buffer failures
 
+Every figure below is from the schematic, run in ngspice on the block's own development testbenches at the corner named (typical where none is named) while the block was designed. Those testbenches are not part of the project; the project's testbenches under sim/ cover the same rows.
+
 ## Nulling resistor length in metres
 The first loop-gain run gave 13 MHz and 9 degrees of phase margin. The rppd length parameter had been set to 1 instead of 1u, so each nulling resistor was a metre of poly in series with its Miller capacitor.
 Lengths are now written with their unit, and the netlisted value is read back before a run.

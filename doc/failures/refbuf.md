@@ -1,5 +1,7 @@
 # Reference buffer and bias failures
 
+Every figure below is from the schematic, run in ngspice on the block's own development testbenches at the corner named (typical where none is named) while the block was designed. Those testbenches are not part of the project; the project's testbenches under sim/ cover the same rows.
+
 ## refbuf: overshoot tail after the charge pulse
 The first cut had a 1.35 pF Miller capacitor and a UGF of 8.2 MHz (PM 52 deg). After a 0.33 pC pulse, vref dipped 7.5 mV, then overshot by 2.3 mV and took 104 ns to stay within 0.3 mV.
 The integrator stores the area of the dip and returns it as an overshoot of about UGF (rad/s) times that area, because the closed-loop output impedance is zero at DC.
