@@ -300,9 +300,9 @@ proc measure::report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Read a d_source vector file of the code bus
-# Each row holds a time and code9 down to code0 as 0s or 1s.
-proc measure::read_codes {path} {
+# Read a vector file of 0s and 1s columns
+# Returns a time and a list of 0 and 1 for each row; times must rise.
+proc measure::read_vectors {path columns} {
     if {![file readable $path]} {
         error "measure: no vector file at $path"
     }
@@ -310,7 +310,7 @@ proc measure::read_codes {path} {
     set lines [split [read $channel] \n]
     close $channel
 
-    set schedule {}
+    set rows {}
     set row 0
     set previous_time -1.0
     foreach line $lines {
@@ -318,27 +318,38 @@ proc measure::read_codes {path} {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} continue
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 11} {
-            error "measure: $path row $row has [llength $fields] fields, expected 11"
+        if {[llength $fields] != $columns + 1} {
+            error "measure: $path row $row has [llength $fields] fields, expected [expr {$columns + 1}]"
         }
         set time [lindex $fields 0]
         if {![string is double -strict $time] || $time <= $previous_time} {
             error "measure: $path row $row has a bad time $time"
         }
-        set code 0
+        set bits {}
         foreach field [lrange $fields 1 end] {
             switch -- $field {
-                0s { set bit 0 }
-                1s { set bit 1 }
+                0s { lappend bits 0 }
+                1s { lappend bits 1 }
                 default { error "measure: $path row $row has a bad bit $field" }
             }
-            set code [expr {2 * $code + $bit}]
         }
-        lappend schedule $time $code
+        lappend rows $time $bits
         set previous_time $time
     }
-    if {[llength $schedule] < 4} {
-        error "measure: $path holds fewer than two codes"
+    if {[llength $rows] < 4} {
+        error "measure: $path holds fewer than two rows"
+    }
+    return $rows
+}
+
+# Read the code bus of the logic
+# Each row holds a time and code9 down to code0.
+proc measure::read_codes {path} {
+    set schedule {}
+    foreach {time bits} [measure::read_vectors $path 10] {
+        set code 0
+        foreach bit $bits { set code [expr {2 * $code + $bit}] }
+        lappend schedule $time $code
     }
     return $schedule
 }
@@ -397,54 +408,22 @@ proc measure::levels {starts times values guard {from 0}} {
     return $result
 }
 
-# Read a d_source file of the decoded macro pins
-# Rows hold a time, aen, arst, therm14 to therm0, mid2 to mid0 and lsb2 to lsb0; the code of each row is returned.
+# Read the decoded macro pins
+# Rows hold a time, aen, arst, therm14 to therm0, mid2 to mid0 and lsb2 to lsb0; the code and reset of each row are returned.
 proc measure::read_drive {path} {
-    if {![file readable $path]} {
-        error "measure: no vector file at $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
     set schedule {}
     set row 0
-    set previous_time -1.0
-    foreach line $lines {
+    foreach {time bits} [measure::read_vectors $path 23] {
         incr row
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 24} {
-            error "measure: $path row $row has [llength $fields] fields, expected 24"
-        }
-        set time [lindex $fields 0]
-        if {![string is double -strict $time] || $time <= $previous_time} {
-            error "measure: $path row $row has a bad time $time"
-        }
-        set bits {}
-        foreach field [lrange $fields 1 end] {
-            switch -- $field {
-                0s { lappend bits 0 }
-                1s { lappend bits 1 }
-                default { error "measure: $path row $row has a bad bit $field" }
-            }
-        }
-        set units 0
-        foreach bit [lrange $bits 2 16] { incr units $bit }
         set thermometer [lrange $bits 2 16]
         if {$thermometer ne [lsort -integer $thermometer]} {
             error "measure: $path row $row has a thermometer code with a gap"
         }
-        set code [expr {64 * $units}]
+        set code [expr {64 * [tcl::mathop::+ {*}$thermometer]}]
         foreach bit [lrange $bits 17 22] weight {32 16 8 4 2 1} {
             incr code [expr {$bit * $weight}]
         }
         lappend schedule $time $code [lindex $bits 1]
-        set previous_time $time
-    }
-    if {[llength $schedule] < 6} {
-        error "measure: $path holds fewer than two rows"
     }
     return $schedule
 }
