@@ -16,6 +16,15 @@ proc figures::load {folder name} {
     return [list $table $times]
 }
 
+# Average current of each rail over a window, as magnitudes
+proc figures::rails {table times start stop} {
+    set currents {}
+    foreach column {i(vsupply12) i(vsupply33)} {
+        lappend currents [expr {abs([measure::average $times [measure::column $table $column] $start $stop])}]
+    }
+    return $currents
+}
+
 proc figures::edges {table times} {
     return [measure::rising_edges $times [measure::column $table v(clk)] [expr {0.5 * [figures::supply]}]]
 }
@@ -157,9 +166,8 @@ proc figures::wakeup {folder} {
     measure::report vbot_error_mv [expr {1e3 * abs($vbot_open - $vbot_final)}]
 
     # both rails asleep again
-    set sleep12 [measure::average $times [measure::column $table i(vsupply12)] 9.0e-6 9.5e-6]
-    set sleep33 [measure::average $times [measure::column $table i(vsupply33)] 9.0e-6 9.5e-6]
-    measure::report sleep_ua [expr {1e6 * (abs($sleep12) + abs($sleep33))}]
+    lassign [figures::rails $table $times 9.0e-6 9.5e-6] sleep12 sleep33
+    measure::report sleep_ua [expr {1e6 * ($sleep12 + $sleep33)}]
 }
 
 # Output drift over 10 us after a reset
@@ -186,17 +194,15 @@ proc figures::drift {folder} {
 # Average power of both rails while every bit toggles
 # The window holds eight whole periods of the 0, 1023 pattern.
 proc figures::power {folder} {
-    set table [measure::read_table [file join $folder power.dat]]
-    set times [measure::column $table time]
-    set current12 [measure::average $times [measure::column $table i(vsupply12)] 0.4e-6 1.2e-6]
-    set current33 [measure::average $times [measure::column $table i(vsupply33)] 0.4e-6 1.2e-6]
+    lassign [figures::load $folder power] table times
+    lassign [figures::rails $table $times 0.4e-6 1.2e-6] current12 current33
     if {![info exists ::env(SIGNOFF_VDDH)]} {
         error "figures: SIGNOFF_VDDH is not set"
     }
-    set power [expr {[figures::supply] * abs($current12) + $::env(SIGNOFF_VDDH) * abs($current33)}]
+    set power [expr {[figures::supply] * $current12 + $::env(SIGNOFF_VDDH) * $current33}]
     measure::report active_mw [expr {1e3 * $power}]
-    measure::report supply12_ua [expr {1e6 * abs($current12)}]
-    measure::report supply33_ua [expr {1e6 * abs($current33)}]
+    measure::report supply12_ua [expr {1e6 * $current12}]
+    measure::report supply33_ua [expr {1e6 * $current33}]
 }
 
 # Output noise estimate with the reset kT/C of the top plate
@@ -265,13 +271,11 @@ proc figures::startup {folder} {
 
 # Current of both rails asleep, clock and code running
 proc figures::pdcurrent {folder} {
-    set table [measure::read_table [file join $folder pdcurrent.dat]]
-    set times [measure::column $table time]
-    set current12 [measure::average $times [measure::column $table i(vsupply12)] 0.5e-6 1.5e-6]
-    set current33 [measure::average $times [measure::column $table i(vsupply33)] 0.5e-6 1.5e-6]
-    measure::report pd_ua [expr {1e6 * (abs($current12) + abs($current33))}]
-    measure::report pd12_ua [expr {1e6 * abs($current12)}]
-    measure::report pd33_ua [expr {1e6 * abs($current33)}]
+    lassign [figures::load $folder pdcurrent] table times
+    lassign [figures::rails $table $times 0.5e-6 1.5e-6] current12 current33
+    measure::report pd_ua [expr {1e6 * ($current12 + $current33)}]
+    measure::report pd12_ua [expr {1e6 * $current12}]
+    measure::report pd33_ua [expr {1e6 * $current33}]
 }
 
 # Run one bench's figures

@@ -99,26 +99,27 @@ test dnl_reports_the_wide_carry {
 }
 
 # Spur: a known tone in each code window
-test spur_takes_the_larger_window {
-    set folder [scratch spur]
+proc spur_table {folder early late} {
     set rows {}
     for {set step 0} {$step <= 47500} {incr step} {
         set time [expr {$step * 0.1e-9}]
-        set amplitude [expr {$time < 2.5e-6 ? 0.2e-3 : 0.1e-3}]
+        set amplitude [expr {$time < 2.5e-6 ? $early : $late}]
         lappend rows [list $time [expr {0.5 + $amplitude * sin(2 * $::pi * 5e6 * $time)}]]
     }
     write_table [file join $folder spur12.dat] {time v(out)} $rows
+}
+test spur_takes_the_larger_window {
+    set folder [scratch spur]
+    spur_table $folder 0.2e-3 0.1e-3
     set result [figures spur12 $folder]
     near [dict get $result spur_mv] 0.2 0.002
     near [dict get $result spur_code1023_mv] 0.1 0.002
 }
 
-# Settle: exponential steps of 3 ns from each vector edge
-test settle_measures_from_the_vector_edge {
-    set folder [scratch settle]
+# Settle: exponential steps from each vector edge, rising and falling time constants
+proc settle_table {folder rising falling} {
     set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli settle.vec]]]
     set rows {}
-    set tau 3e-9
     for {set step 0} {$step <= 17500} {incr step} {
         set time [expr {$step * 0.1e-9}]
         set level [ideal 0]
@@ -126,6 +127,7 @@ test settle_measures_from_the_vector_edge {
         foreach {start code} $starts {
             if {$time >= $start} {
                 set target [ideal $code]
+                set tau [expr {$target > $previous ? $rising : $falling}]
                 set level [expr {$target + ($previous - $target) * exp(-($time - $start) / $tau)}]
                 set previous $target
             }
@@ -133,6 +135,10 @@ test settle_measures_from_the_vector_edge {
         lappend rows [list $time $level 0.6]
     }
     write_table [file join $folder settle.dat] {time v(out) v(xdac.vref)} $rows
+}
+test settle_measures_from_the_vector_edge {
+    set folder [scratch settle]
+    settle_table $folder 3e-9 3e-9
     set result [figures settle $folder]
     # a full-scale step of 1023 LSB falls to 0.5 LSB after tau x ln(2046)
     near [dict get $result settle_ns] [expr {3.0 * log(2046.0)}] 0.2
@@ -170,38 +176,12 @@ test drift_reports_change_and_weighted_current {
 # Spur: the larger tone in the second window
 test spur_takes_the_larger_window_when_late {
     set folder [scratch spur_late]
-    set rows {}
-    for {set step 0} {$step <= 47500} {incr step} {
-        set time [expr {$step * 0.1e-9}]
-        set amplitude [expr {$time < 2.5e-6 ? 0.1e-3 : 0.25e-3}]
-        lappend rows [list $time [expr {0.5 + $amplitude * sin(2 * $::pi * 5e6 * $time)}]]
-    }
-    write_table [file join $folder spur12.dat] {time v(out)} $rows
+    spur_table $folder 0.1e-3 0.25e-3
     set result [figures spur12 $folder]
     near [dict get $result spur_mv] 0.25 0.002
     near [dict get $result spur_code512_mv] 0.1 0.002
 }
 
-# Settle: a slow falling edge and a fast rising one
-proc settle_table {folder rising falling} {
-    set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli settle.vec]]]
-    set rows {}
-    for {set step 0} {$step <= 17500} {incr step} {
-        set time [expr {$step * 0.1e-9}]
-        set level [ideal 0]
-        set previous [ideal 0]
-        foreach {start code} $starts {
-            if {$time >= $start} {
-                set target [ideal $code]
-                set tau [expr {$target > $previous ? $rising : $falling}]
-                set level [expr {$target + ($previous - $target) * exp(-($time - $start) / $tau)}]
-                set previous $target
-            }
-        }
-        lappend rows [list $time $level 0.6]
-    }
-    write_table [file join $folder settle.dat] {time v(out) v(xdac.vref)} $rows
-}
 test settle_takes_the_slower_direction {
     set folder [scratch settle_fall]
     settle_table $folder 2e-9 4e-9

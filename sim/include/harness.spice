@@ -22,5 +22,4 @@ aoutputs [d_ready d_aen d_arst d_lsb2 d_lsb1 d_lsb0 d_mid2 d_mid1 d_mid0
 + c_therm14 c_therm13 c_therm12 c_therm11 c_therm10 c_therm9 c_therm8
 + c_therm7 c_therm6 c_therm5 c_therm4 c_therm3 c_therm2 c_therm1 c_therm0] sulca_cell
 
-
 .include sim/include/pins.spice
