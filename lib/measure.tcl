@@ -219,6 +219,28 @@ proc measure::loop_margin {frequencies real imaginary} {
     error "measure: loop gain never falls through unity"
 }
 
+# Loop gain magnitude in dB at one frequency
+# The magnitude is interpolated on log frequency between the two nearest points.
+proc measure::gain_db {frequencies real imaginary frequency} {
+    set count [llength $frequencies]
+    if {$count < 2 || $count != [llength $real] || $count != [llength $imaginary]} {
+        error "measure: loop gain has mismatched columns"
+    }
+    if {$frequency < [lindex $frequencies 0] || $frequency > [lindex $frequencies end]} {
+        error "measure: $frequency Hz is outside the loop gain"
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        set upper [lindex $frequencies $index]
+        if {$upper < $frequency} continue
+        set lower [lindex $frequencies [expr {$index - 1}]]
+        set low_db [expr {20.0 * log10(hypot([lindex $real [expr {$index - 1}]], [lindex $imaginary [expr {$index - 1}]]))}]
+        set high_db [expr {20.0 * log10(hypot([lindex $real $index], [lindex $imaginary $index]))}]
+        if {$upper == $lower} { return $high_db }
+        set fraction [expr {log($frequency / $lower) / log($upper / $lower)}]
+        return [expr {$low_db + $fraction * ($high_db - $low_db)}]
+    }
+}
+
 # Worst carry error of the major carries
 # levels maps each code to its settled level; the LSB comes from codes 0 and 1023.
 proc measure::carry_dnl {levels} {

@@ -119,10 +119,19 @@ proc figures::settle {folder} {
     measure::report vref_dip_mv [expr {1e3 * $dip}]
 }
 
-# Major-carry DNL
+# Major-carry DNL at the output
 proc figures::dnl {folder} {
-    lassign [figures::load $folder dnl] table times
-    set out [measure::column $table v(out)]
+    figures::carry_levels $folder dnl v(out)
+}
+
+# Major-carry DNL at the top plate of the core alone
+proc figures::carry {folder} {
+    figures::carry_levels $folder carry v(vtop)
+}
+
+proc figures::carry_levels {folder name column} {
+    lassign [figures::load $folder $name] table times
+    set out [measure::column $table $column]
     set levels [measure::levels [figures::drive dnl] $times $out 1e-9 0.3e-6]
     set by_code [dict create]
     foreach {code start level} $levels { dict set by_code $code $level }
@@ -246,6 +255,10 @@ proc figures::stability {folder} {
     measure::report outbuf_pm_deg [expr {min($low_margin, $high_margin)}]
     measure::report outbuf_gbw_mhz [expr {1e-6 * min($low_unity, $high_unity)}]
     measure::report outbuf_slew_v_per_us [expr {1e-6 * min($rising, $falling)}]
+
+    # output loop gain at 1 kHz at both ends of the range
+    measure::report outbuf_gain_low_db [measure::gain_db $frequencies [measure::column $loops low_re] [measure::column $loops low_im] 1e3]
+    measure::report outbuf_gain_high_db [measure::gain_db $frequencies [measure::column $loops high_re] [measure::column $loops high_im] 1e3]
 }
 
 # Bias start-up after a supply ramp and after a power-down release
@@ -291,6 +304,7 @@ proc figures::main {arguments} {
         function { figures::function $folder }
         settle   { figures::settle $folder }
         dnl      { figures::dnl $folder }
+        carry    { figures::carry $folder }
         spur12   { figures::spur $folder spur12 5e6 }
         spur33   { figures::spur $folder spur33 1e6 }
         wakeup   { figures::wakeup $folder }

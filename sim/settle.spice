@@ -19,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdac.vref)
-tran 0.1n 1.75u 0 5n
+tran 0.1n 1.75u 0 0.25n
 wrdata settle.dat v(out) v(xdac.vref)
 rusage time
 .endc

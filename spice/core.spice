@@ -54,18 +54,12 @@ xcterm va2 vss cap_cmim w=8u l=8u mm_ok=1
 xcatt1 va1 vtop cap_cmim w=9.19u l=8u mm_ok=1
 xcatt2 va1 va2 cap_cmim w=9.175u l=8u mm_ok=1
 
-* estimated wiring, to be replaced by extraction
-xcw_vtop vtop vss cparasitic c=30f
-xcw_va1 va1 vss cparasitic c=4f
-xcw_va2 va2 vss cparasitic c=4f
-xcw_vtop_va1 vtop va1 cparasitic c=0.2f
-xcw_va1_va2 va1 va2 cparasitic c=0.3f
-
 * reset switches
 xreset vddf vdd33 vss arst vbot vtop va1 va2 core_reset
 
 * bottom-plate switches
-* Each switch is scaled by m to the units it drives, so every plate settles with the same time constant.
+* One switch for every switched unit, so every plate settles with the same time constant
+* and the layout draws 29 equal switch cells in one row.
 xst0 vddf vref vss therm0 bt0 core_switch
 xst1 vddf vref vss therm1 bt1 core_switch
 xst2 vddf vref vss therm2 bt2 core_switch
@@ -81,11 +75,19 @@ xst11 vddf vref vss therm11 bt11 core_switch
 xst12 vddf vref vss therm12 bt12 core_switch
 xst13 vddf vref vss therm13 bt13 core_switch
 xst14 vddf vref vss therm14 bt14 core_switch
-xsm2 vddf vref vss mid2 bm2 core_switch m=4
-xsm1 vddf vref vss mid1 bm1 core_switch m=2
+xsm2a vddf vref vss mid2 bm2 core_switch
+xsm2b vddf vref vss mid2 bm2 core_switch
+xsm2c vddf vref vss mid2 bm2 core_switch
+xsm2d vddf vref vss mid2 bm2 core_switch
+xsm1a vddf vref vss mid1 bm1 core_switch
+xsm1b vddf vref vss mid1 bm1 core_switch
 xsm0 vddf vref vss mid0 bm0 core_switch
-xsl2 vddf vref vss lsb2 bl2 core_switch m=4
-xsl1 vddf vref vss lsb1 bl1 core_switch m=2
+xsl2a vddf vref vss lsb2 bl2 core_switch
+xsl2b vddf vref vss lsb2 bl2 core_switch
+xsl2c vddf vref vss lsb2 bl2 core_switch
+xsl2d vddf vref vss lsb2 bl2 core_switch
+xsl1a vddf vref vss lsb1 bl1 core_switch
+xsl1b vddf vref vss lsb1 bl1 core_switch
 xsl0 vddf vref vss lsb0 bl0 core_switch
 
 .ends core

@@ -76,26 +76,42 @@ test function_finds_a_bowed_code {
     near [dict get $result code1023_mv] [expr {1e3 * [ideal 1023]}] 0.01
 }
 
-# Carry DNL: one carry wide by 0.3 LSB
-test dnl_reports_the_wide_carry {
-    set folder [scratch dnl]
+# Carry DNL: one carry off by a known step
+proc carry_table {path column carry step} {
     set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli dnl.vec]]]
     set rows {}
-    for {set step 0} {$step <= 3650} {incr step} {
-        set time [expr {$step * 1e-9}]
+    for {set point 0} {$point <= 3650} {incr point} {
+        set time [expr {$point * 1e-9}]
         set code 0
         foreach {start value} $starts {
             if {$time >= $start} { set code $value }
         }
         set level [ideal $code]
-        if {$code >= 320} { set level [expr {$level + 0.3 * $::lsb}] }
+        if {$code >= $carry} { set level [expr {$level + $step * $::lsb}] }
         lappend rows [list $time $level]
     }
-    write_table [file join $folder dnl.dat] {time v(out)} $rows
+    write_table $path [list time $column] $rows
+}
+test dnl_reports_the_wide_carry {
+    set folder [scratch dnl]
+    carry_table [file join $folder dnl.dat] v(out) 320 0.3
     set result [figures dnl $folder]
     near [dict get $result carry_dnl_lsb] 0.3 0.01
     near [dict get $result carry5_lsb] 0.3 0.01
     near [dict get $result carry6_lsb] 0.0 0.01
+}
+test carry_reads_the_top_plate {
+    set folder [scratch carry]
+    carry_table [file join $folder carry.dat] v(vtop) 640 -0.2
+    set result [figures carry $folder]
+    near [dict get $result carry_dnl_lsb] 0.2 0.01
+    near [dict get $result carry10_lsb] -0.2 0.01
+    near [dict get $result carry9_lsb] 0.0 0.01
+}
+test carry_without_top_plate_fails {
+    set folder [scratch carry_output]
+    carry_table [file join $folder carry.dat] v(out) 640 -0.2
+    fails {figures carry $folder} "v(vtop)"
 }
 
 # Spur: a known tone in each code window
@@ -196,17 +212,17 @@ test settle_takes_the_slower_direction {
 }
 
 # Stability: the worse output loop in either position
-proc loop_table {folder low_pole high_pole} {
-    # each loop is 60 MHz / (jf (1 + jf / pole)) and the reference loop has a far pole
+proc loop_table {folder low_pole high_pole {low_scale 1.0} {high_scale 1.0}} {
+    # each loop is scale x 60 MHz / (jf (1 + jf / pole)) and the reference loop has a far pole
     set rows {}
-    for {set point 0} {$point <= 400} {incr point} {
-        set f [expr {1e5 * pow(10, $point / 100.0)}]
+    for {set point 0} {$point <= 600} {incr point} {
+        set f [expr {1e3 * pow(10, $point / 100.0)}]
         set row [list $f]
-        foreach pole [list 1e12 $low_pole $high_pole] {
+        foreach pole [list 1e12 $low_pole $high_pole] scale [list 1.0 $low_scale $high_scale] {
             set x [expr {$f / 60e6}]
             set y [expr {$f / $pole}]
             # 1 / (j x (1 + j y)) = (-y - j) / (x (1 + y^2))
-            lappend row [expr {-$y / ($x * (1 + $y * $y))}] [expr {-1.0 / ($x * (1 + $y * $y))}]
+            lappend row [expr {-$scale * $y / ($x * (1 + $y * $y))}] [expr {-$scale / ($x * (1 + $y * $y))}]
         }
         lappend rows $row
     }
@@ -231,6 +247,20 @@ test stability_takes_the_worse_output_loop {
     loop_table $folder 120e6 60e6
     set result [figures stability $folder]
     near [dict get $result outbuf_pm_deg] 51.83 0.3
+}
+
+test stability_gain_at_each_end {
+    # 60 MHz / 1 kHz is 95.56 dB, and a tenth of the loop is 20 dB less
+    set folder [scratch loop_gain_low]
+    loop_table $folder 120e6 120e6 0.1 1.0
+    set result [figures stability $folder]
+    near [dict get $result outbuf_gain_low_db] 75.56 0.05
+    near [dict get $result outbuf_gain_high_db] 95.56 0.05
+    set folder [scratch loop_gain_high]
+    loop_table $folder 120e6 120e6 1.0 0.1
+    set result [figures stability $folder]
+    near [dict get $result outbuf_gain_low_db] 95.56 0.05
+    near [dict get $result outbuf_gain_high_db] 75.56 0.05
 }
 
 # Start-up: the slower of the ramp and the release, on either sensed current

@@ -149,6 +149,29 @@ test loop_margin_without_crossing_fails {
     fails {measure::loop_margin {1 2 3} {0.5 0.4 0.3} {0 0 0}} "never falls"
 }
 
+test gain_db_single_pole {
+    # 1000 / (1 + jf / 1 kHz) is 60 dB at DC and 3.01 dB less at its pole
+    set frequencies {}
+    set real {}
+    set imaginary {}
+    for {set point 0} {$point <= 40} {incr point} {
+        set f [expr {10.0 * pow(10, $point / 10.0)}]
+        set x [expr {$f / 1e3}]
+        lappend frequencies $f
+        lappend real [expr {1000.0 / (1 + $x * $x)}]
+        lappend imaginary [expr {-1000.0 * $x / (1 + $x * $x)}]
+    }
+    near [measure::gain_db $frequencies $real $imaginary 1e3] 56.99 0.01
+    near [measure::gain_db $frequencies $real $imaginary 1e5] 20.0 0.01
+    near [measure::gain_db $frequencies $real $imaginary 12.0] 60.0 0.01
+}
+test gain_db_outside_the_table_fails {
+    fails {measure::gain_db {1e3 1e4} {10 1} {0 0} 100} "outside"
+}
+test gain_db_mismatched_columns_fail {
+    fails {measure::gain_db {1e3 1e4} {10 1} {0} 2e3} "mismatched"
+}
+
 # Carry DNL
 proc ideal_levels {errors} {
     set levels [dict create 0 0.2 1023 [expr {0.2 + 1023 * 0.6 / 1024}]]

@@ -1,0 +1,48 @@
+SULCA core carry bench
+* The core alone at its decoded pins, loaded at vtop by the output buffer, so the run starts awake.
+
+.include sim/include/reference.spice
+.include sim/include/logic_outputs.spice
+.include build/xschem/bias.spice
+.include build/xschem/outbuf.spice
+
+* supplies through their source impedance
+vsupply12 vdd12_source 0 {vdd}
+rsupply12 vdd12_source vdd12 0.5
+vsupply33 vdd33_source 0 {vddh}
+rsupply33 vdd33_source vdd33 0.5
+
+* reference as the reference buffer holds it
+* 90 Ohm is the follower's 1/gm, and the string tap sits at 19 of 58 units behind 4.9 kOhm.
+vref_level vref_source 0 {vrefin_volts}
+rref_level vref_source vref 90
+xref_decouple vref 0 cap_cmim w=30u l=30u m=30
+vbot_level vbot_source 0 {vrefin_volts * 19 / 58}
+rbot_level vbot_source vbot 4.9k
+xbot_decouple vbot 0 cap_cmim w=30u l=30u m=4
+
+* core under test
+xcore vdd12 vdd33 0 vref vbot vtop arst
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
++ therm8 therm9 therm10 therm11 therm12 therm13 therm14
++ mid0 mid1 mid2 lsb0 lsb1 lsb2 core
+
+* output buffer as the load of vtop, driving the line
+xbias vdd33 vdd12 0 aen en33 en33b ibref ibout bias
+rbias_ref ibref vdd33 100k
+xoutbuf vdd33 0 en33 en33b ibout vtop out out outbuf
+xload out 0 cap_cmim w=36.5u l=36.5u
+
+* decoded pins, awake from the operating point
+.include sim/stimuli/dnl.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vtop)
+tran 0.1n 3.65u 0 5n
+wrdata carry.dat v(vtop)
+rusage time
+.endc
+.end

@@ -25,3 +25,7 @@ The capacitors went back to the output-device gates with rppd nulling resistors,
 ## Slew limited by the fold branch, not the tail
 The first sizing slewed at 49 to 53 V/us at the slow corners with the bias at 0.6 of typical, although tail current over Cc predicted 90. The gate nodes are slewed by the fold branch current (20 uA per side), not by the tail.
 The fold branch was doubled to 40 uA (sinks 80 uA), which gives 67 to 68 V/us at the slow corners for 35 uA more supply current.
+
+## Loop gain lost near 0.2 V at fast_hot
+The stability bench of a clean-clone CI run gave 58.3 dB of loop gain at 1 kHz with the input at 0.2 V and 77.4 dB at 0.8 V at fast_hot, and in unity gain the output error fell from 3.6 LSB at 0.2 V to 2.0 LSB at 0.8 V, which bowed the function sequence by 0.93 LSB. An operating-point run at fast_hot showed three devices at or below their saturation voltage. The weak nmos cascode diode (1 um / 2.5 um) put the fold nodes at 0.61 V, while the nmos gate node gn sits only 0.75 V above ground, so both nmos cascodes had 0.08 to 0.15 V across them (Vdsat 0.19 V). The top pmos mirror had a Vdsat of 0.35 V, which left its cascode 10 mV short of saturation. The output nmos had 0.2 V across it at an output of 0.2 V with a Vdsat of 0.23 V, so its gain fell from 38 to 5.
+The nmos cascode diode was shortened to 1 um / 1.5 um, which holds the fold nodes at 0.33 V at fast_hot. The top mirror was doubled to 32 um, and the output nmos doubled to 60 um with its class-AB reference (MABND1) doubled too, so the output keeps its 12 to 1 current ratio to that reference. At fast_hot the loop gain is now 73.8 dB at 0.2 V and 86.7 dB at 0.8 V, the unity-gain error varies by 0.11 LSB over the span, and the phase margin rose from 60.8 to 65.0 degrees because the output nmos pole moved out.
