@@ -11,10 +11,10 @@ T {minimum W, L 0.18 um cuts
 the off leakage 3x} 250 145 0 0 0.2 0.2 {}
 T {minimum W, L 0.18 um cuts
 the off leakage 3x} 525 80 0 0 0.2 0.2 {}
-T {stacked pair, 1.5x for
-equal fall} 525 265 0 0 0.2 0.2 {}
-T {stacked pair, 1.5x for
-equal fall} 525 365 0 0 0.2 0.2 {}
+T {stacked pair, 1.5x the
+single NMOS width} 525 265 0 0 0.2 0.2 {}
+T {stacked pair, 1.5x the
+single NMOS width} 525 365 0 0 0.2 0.2 {}
 T {2x NMOS, L 0.18 um
 for leakage} 865 85 0 0 0.2 0.2 {}
 T {minimum, NMOS leaks
@@ -27,19 +27,23 @@ T {stacked pair, L 0.18 um
 for leakage} 525 685 0 0 0.2 0.2 {}
 T {stacked pair, L 0.18 um
 for leakage} 525 785 0 0 0.2 0.2 {}
-T {minimum} 255 1025 0 0 0.2 0.2 {}
-T {minimum} 525 965 0 0 0.2 0.2 {}
+T {0.3 um, low off leakage,
+enough for one gate} 255 1025 0 0 0.2 0.2 {}
+T {0.3 um, low off leakage,
+enough for one gate} 525 965 0 0 0.2 0.2 {}
 T {2x NMOS, L 0.18 um
 for leakage} 865 685 0 0 0.2 0.2 {}
-T {minimum} 865 945 0 0 0.2 0.2 {}
+T {0.3 um, low off leakage,
+enough for one gate} 865 945 0 0 0.2 0.2 {}
 T {drives the 0.5u switch NMOS
 gate, L 0.18 um for leakage} 1205 685 0 0 0.2 0.2 {}
-T {minimum} 1205 945 0 0 0.2 0.2 {}
+T {0.3 um, low off leakage,
+enough for one gate} 1205 945 0 0 0.2 0.2 {}
 T {18 kOhm um at ss -40 C
 passing 0.63 V: 6 kOhm,
 tau 0.6 ns on one unit} 1610 85 0 0 0.2 0.2 {}
 T {0.9 kOhm um at ss -40 C:
-1.7 kOhm, tau 0.2 ns
+1.8 kOhm, tau 0.2 ns
 on one unit} 1610 945 0 0 0.2 0.2 {}
 N 40 0 1140 0 {lab=vddf}
 N 300 480 1140 480 {lab=vss}
