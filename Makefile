@@ -8,11 +8,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists cells logic logic-cells test function clean
+.PHONY: all build netlists cells logic logic-cells layout layout-png test function clean
 
 all: build function
 
-build: netlists cells logic logic-cells
+build: netlists cells logic logic-cells layout
 
 netlists: $(LEAF_NETLISTS)
 
@@ -31,6 +31,25 @@ cells: build/cells/core.spice
 build/cells/core.spice: spice/core.spice $(CORE_LEAVES)
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+# draw the core in Magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/core.gds
+
+# Magic keeps going after a script error, so the rule checks for a fresh GDS.
+build/layout/core.gds: layout/core.tcl layout/core_cells.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# picture of the core layout
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds flow/core_layout_png.py
+	$(PYTHON_EXE) flow/core_layout_png.py $< $@ 800
 
 # run the whole circuit at the typical corner
 function: build
