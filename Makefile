@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists cells logic logic-cells layout layout-png test function clean
+.PHONY: all build netlists cells logic logic-cells layout layout-png crossings test function clean
 
 all: build function
 
@@ -75,6 +75,13 @@ build/logic/sulca_logic_cells.v: flow/synth.tcl rtl/sulca_clock_gate.sv rtl/sulc
 
 build/logic/sulca_logic_cells.spice: build/logic/sulca_logic_cells.v flow/cells_spice.tcl
 	tclsh flow/cells_spice.tcl $< $(STDCELL_SPICE) $@
+
+# run each block's shortest bench at the crossed corners, outside CI
+CROSSINGS := slow_cold,split_cold,fast_hot_low,fast_hot_split,slow_mos_fast_passives,fast_mos_slow_passives,sf_cold_split_low,fs_hot_split_high,fs_hot_split_low
+
+crossings: build
+	signoff sim sim/crossings/sulca.toml startup stability --corner $(CROSSINGS) -j 3 --out build/crossings/sulca
+	signoff sim sim/crossings/core.toml carry --samples 0 --corner $(CROSSINGS) -j 3 --out build/crossings/core
 
 # run the measurement tests
 test:

@@ -34,14 +34,14 @@ xoutbuf vdd33 0 en33 en33b ibout vtop out out outbuf
 xload out 0 cap_cmim w=36.5u l=36.5u
 
 * decoded pins, awake from the operating point
-.include sim/stimuli/dnl.spice
+.include sim/stimuli/carry.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vtop)
-tran 0.1n 3.65u 0 5n
+tran 0.1n 2.0u 0 5n
 wrdata carry.dat v(vtop)
 rusage time
 .endc

@@ -132,7 +132,7 @@ proc figures::carry {folder} {
 proc figures::carry_levels {folder name column} {
     lassign [figures::load $folder $name] table times
     set out [measure::column $table $column]
-    set levels [measure::levels [figures::drive dnl] $times $out 1e-9 0.3e-6]
+    set levels [measure::levels [figures::drive $name] $times $out 1e-9 0.3e-6]
     set by_code [dict create]
     foreach {code start level} $levels { dict set by_code $code $level }
     lassign [measure::carry_dnl $by_code] worst errors

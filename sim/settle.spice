@@ -19,7 +19,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdac.vref)
-tran 0.1n 1.75u 0 0.25n
+* The step is bounded at 0.5 ns, so the settling tail is resolved to 1/80 of the 40 ns limit.
+tran 0.1n 1.75u 0 0.5n
 wrdata settle.dat v(out) v(xdac.vref)
 rusage time
 .endc

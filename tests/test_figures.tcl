@@ -77,8 +77,8 @@ test function_finds_a_bowed_code {
 }
 
 # Carry DNL: one carry off by a known step
-proc carry_table {path column carry step} {
-    set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli dnl.vec]]]
+proc carry_table {path drive column carry step} {
+    set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli $drive.vec]]]
     set rows {}
     for {set point 0} {$point <= 3650} {incr point} {
         set time [expr {$point * 1e-9}]
@@ -94,7 +94,7 @@ proc carry_table {path column carry step} {
 }
 test dnl_reports_the_wide_carry {
     set folder [scratch dnl]
-    carry_table [file join $folder dnl.dat] v(out) 320 0.3
+    carry_table [file join $folder dnl.dat] dnl v(out) 320 0.3
     set result [figures dnl $folder]
     near [dict get $result carry_dnl_lsb] 0.3 0.01
     near [dict get $result carry5_lsb] 0.3 0.01
@@ -102,7 +102,7 @@ test dnl_reports_the_wide_carry {
 }
 test carry_reads_the_top_plate {
     set folder [scratch carry]
-    carry_table [file join $folder carry.dat] v(vtop) 640 -0.2
+    carry_table [file join $folder carry.dat] carry v(vtop) 640 -0.2
     set result [figures carry $folder]
     near [dict get $result carry_dnl_lsb] 0.2 0.01
     near [dict get $result carry10_lsb] -0.2 0.01
@@ -110,7 +110,7 @@ test carry_reads_the_top_plate {
 }
 test carry_without_top_plate_fails {
     set folder [scratch carry_output]
-    carry_table [file join $folder carry.dat] v(out) 640 -0.2
+    carry_table [file join $folder carry.dat] carry v(out) 640 -0.2
     fails {figures carry $folder} "v(vtop)"
 }
 

@@ -133,6 +133,9 @@ for {set segment 1} {$segment <= 15} {incr segment} {
 lappend carry_codes 1023 0
 write_drive dnl 0.2e-6 0.3e-6 100e-9 $carry_codes
 
+# The same carries at the core alone, whose top plate settles within a few ns
+write_drive carry 0.2e-6 0.3e-6 50e-9 $carry_codes
+
 
 # Two static codes for the supply tones
 write_drive spur 0.2e-6 0.3e-6 2.2e-6 {512 1023 0}

@@ -120,7 +120,8 @@ synchronised line_sync pulse, which must last four cycles or more.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics; `xschem/draw/` holds the device tables that generate them |
+| `xschem/` | the leaf schematics, drawn in xschem |
+| `layout/` | the core layout, drawn by a Magic Tcl script, and its two leaf cells |
 | `spice/` | the core array above its leaves, and the top level |
 | `rtl/` | the logic in SystemVerilog |
 | `flow/` | synthesis onto kit cells and the netlist conversion for ngspice |
