@@ -1,7 +1,7 @@
 # SULCA core layout
 
 # attenuation capacitor widths, w in um
-# Catt1 fits up to 10.3 um and Catt2 up to 9.96 um before the wires beside them run out of room.
+# Catt1 fits up to 9.98 um and Catt2 up to 9.96 um before the wires beside them run out of room.
 set catt1_width 9.375
 set catt2_width 9.465
 
@@ -55,6 +55,32 @@ proc path_length {points} {
         set length [expr {$length + abs($x2 - $x1) + abs($y2 - $y1)}]
     }
     return $length
+}
+
+# Paint an area less a list of keep-out rectangles
+proc paint_around {layer area keepouts} {
+    lassign $area ax1 ay1 ax2 ay2
+    set xs [list $ax1 $ax2]
+    set ys [list $ay1 $ay2]
+    foreach keepout $keepouts {
+        lassign $keepout kx1 ky1 kx2 ky2
+        foreach x [list $kx1 $kx2] {if {$x > $ax1 && $x < $ax2} {lappend xs $x}}
+        foreach y [list $ky1 $ky2] {if {$y > $ay1 && $y < $ay2} {lappend ys $y}}
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    foreach {x1} [lrange $xs 0 end-1] {x2} [lrange $xs 1 end] {
+        foreach {y1} [lrange $ys 0 end-1] {y2} [lrange $ys 1 end] {
+            set x [expr {($x1 + $x2) / 2.0}]
+            set y [expr {($y1 + $y2) / 2.0}]
+            set free 1
+            foreach keepout $keepouts {
+                lassign $keepout kx1 ky1 kx2 ky2
+                if {$x > $kx1 && $x < $kx2 && $y > $ky1 && $y < $ky2} {set free 0; break}
+            }
+            if {$free} {rect $layer $x1 $y1 $x2 $y2}
+        }
+    }
 }
 
 proc square {layer x y size} {
@@ -140,11 +166,12 @@ set rows 6
 # Placement, inner rows 1 to 4 from south to north, inner columns 1 to 8
 # The thermometer units pair up point-symmetrically about the array centre,
 # bt0 sits next to it and Catt1 takes the slot mirrored from bt0.
+# The termination unit sits above Catt1, so no route from row 4 passes under it.
 set placement {
     1 {va1  {catt2 bm2 bm2 bm1 bm0 bm1 bm2 bm2}}
     2 {vtop {bt11 bt7 bt3 catt1 bt1 bt5 bt9 bt13}}
     3 {vtop {bt14 bt10 bt6 bt2 bt0 bt4 bt8 bt12}}
-    4 {va2  {bl2 bl2 bl1 bl0 term bl1 bl2 bl2}}
+    4 {va2  {bl2 bl2 bl1 term bl0 bl1 bl2 bl2}}
 }
 
 # Plan the switch row
@@ -166,7 +193,24 @@ proc slot_x {column} {
 # Lane offsets inside a column for inner rows 1 to 4
 set lane_offsets {-2.7 -0.9 0.9 2.7}
 
+# Find Catt1
+foreach {row spec} $placement {
+    set column [lsearch [lindex $spec 1] catt1]
+    if {$column >= 0} {
+        set catt1_column [expr {$column + 1}]
+        set catt1_row $row
+    }
+}
+
+# Route the unit above Catt1 around it
+# Its lane runs down the channel east of Catt1 and steps back into its
+# column in the channel under Catt1, onto the row 4 lane, which the
+# termination leaves free.
+set bypass_x [expr {[slot_x $catt1_column] + 6.4}]
+set bypass_drop [expr {[slot_x $catt1_column] + [lindex $lane_offsets 3]}]
+
 # Collect the switched units
+# drop is the x at which a unit's lane reaches the channel.
 set units {}
 foreach {row spec} $placement {
     lassign $spec top_net names
@@ -174,7 +218,11 @@ foreach {row spec} $placement {
     foreach name $names {
         if {[regexp {^b[tml]\d+$} $name]} {
             set lane [expr {[slot_x $column] + [lindex $lane_offsets [expr {$row - 1}]]}]
-            lappend units [list $name $column $row $lane]
+            set drop $lane
+            if {$column == $catt1_column && $row == $catt1_row + 1} {
+                set drop $bypass_drop
+            }
+            lappend units [list $name $column $row $lane $drop]
         }
         incr column
     }
@@ -188,12 +236,12 @@ foreach unit $units {
 set group_order {}
 dict for {name members} $groups {
     set sum 0.0
-    foreach member $members {set sum [expr {$sum + [lindex $member 3]}]}
+    foreach member $members {set sum [expr {$sum + [lindex $member 4]}]}
     lappend group_order [list $name [expr {$sum / [llength $members]}]]
 }
 set order {}
 foreach entry [lsort -real -index 1 $group_order] {
-    foreach member [lsort -real -index 3 [dict get $groups [lindex $entry 0]]] {
+    foreach member [lsort -real -index 4 [dict get $groups [lindex $entry 0]]] {
         lappend order $member
     }
 }
@@ -203,11 +251,11 @@ set track_ends {}
 set routes {}
 set position 0
 foreach unit $order {
-    lassign $unit name column row lane
+    lassign $unit name column row lane drop
     set switch_x [expr {$row_x + $position * $switch_width}]
     set bp [expr {$switch_x + $bp_x}]
-    set low [expr {min($lane, $bp) - 0.8}]
-    set high [expr {max($lane, $bp) + 0.8}]
+    set low [expr {min($drop, $bp) - 0.8}]
+    set high [expr {max($drop, $bp) + 0.8}]
     set track -1
     for {set t 0} {$t < [llength $track_ends]} {incr t} {
         if {[lindex $track_ends $t] < $low} {set track $t; break}
@@ -218,7 +266,7 @@ foreach unit $order {
     } else {
         lset track_ends $track $high
     }
-    lappend routes [list $name $column $row $lane $position $switch_x $bp $track]
+    lappend routes [list $name $column $row $lane $position $switch_x $bp $track $drop]
     incr position
 }
 set track_count [llength $track_ends]
@@ -249,8 +297,8 @@ identify xreset
 
 # Draw the capacitor array
 puts "core: drawing the capacitor array"
-# Top-plate pads are kept small: their fringe adds to every node's parasitic.
-set pad_inset 2.7
+# Top-plate pads are no taller than a TopMetal1 strap: their fringe adds to every node's parasitic.
+set pad_inset 3.18
 set slots [dict create]
 
 proc capacitor {x_left y_bottom width length {contact full} {inset ""}} {
@@ -323,6 +371,11 @@ proc mim_of {column row} {
     return [lrange [lindex [dict get $slots $column,$row] 2] 0 3]
 }
 
+proc plate_of {column row} {
+    lassign [mim_of $column $row] x1 y1 x2 y2
+    return [list [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]]
+}
+
 # Join two pads in a row on TopMetal1
 proc strap_east {column row} {
     set left [pad_of $column $row]
@@ -339,41 +392,153 @@ proc strap_north {column row} {
 
 # Strap the top plates
 puts "core: wiring the top plates"
+set catt1_west [expr {$catt1_column - 1}]
+set catt1_east [expr {$catt1_column + 1}]
 foreach column {1 2 3 4 5 6 7} {
     strap_east $column 1
     strap_east $column 3
     strap_east $column 4
-    if {$column != 3 && $column != 4} {
+    if {$column != $catt1_west && $column != $catt1_column} {
         strap_east $column 2
     }
 }
-foreach column {1 3 6 8} {
-    strap_north $column 2
-}
 
 # Tie Catt1's top plate to va1 below it
-strap_north 4 1
+strap_north $catt1_column 1
 
-# Tie Catt1's bottom plate to vtop above it
-lassign [mim_of 4 2] cx1 cy1 cx2 cy2
-set via_y [expr {$cy2 + 1.65}]
-rect m5 [expr {[slot_x 4] - 0.5}] $cy2 [expr {[slot_x 4] + 0.5}] [expr {$via_y + 0.5}]
-topvia1 [slot_x 4] $via_y
-vwire m6 [slot_x 4] [expr {$cy2 + 1.6}] [lindex [pad_of 4 3] 1] 2.0
+# Stub the open ends of the vtop rows
+# A vtop unit at the end of a strap run gets a stub over its open plate edge,
+# so every vtop unit has TopMetal1 over both side edges and none over its top
+# or bottom edge, and all of them couple alike to vtop.
+set join_west [expr {$pitch_x - 0.4}]
+set join_east [expr {($columns - 1) * $pitch_x + 0.4}]
+set join_drop 0.7
+foreach row {2 3} {
+    set y [slot_y $row]
+    hwire m6 $join_west [lindex [pad_of 1 $row] 0] $y 1.64
+    hwire m6 [lindex [pad_of 8 $row] 2] $join_east $y 1.64
+}
+set y [slot_y $catt1_row]
+set edge [lindex [plate_of $catt1_east $catt1_row] 0]
+rect m6 [expr {$edge - 1.2}] [expr {$y - 0.82}] [lindex [pad_of $catt1_east $catt1_row] 0] [expr {$y + 0.82}]
+
+# Tie Catt1's bottom plate to vtop
+# The west stub lands on a tab of Catt1's plate. One TopVia1 cut keeps its
+# TopMetal1 0.6 um off Catt1's MIM, and the fill keeps a vss line between
+# the tab and the neighbour's plate.
+set space 0.24
+lassign [plate_of $catt1_column $catt1_row] catt1_x1 catt1_y1 catt1_x2 catt1_y2
+set tab_x1 [expr {[lindex [plate_of $catt1_west $catt1_row] 2] + 2 * $space + 0.2}]
+set link_x [on_grid [expr {$catt1_x1 - 0.82}]]
+if {$link_x - 0.31 < $tab_x1} {
+    error "Catt1 is too wide for the TopVia1 on its west tab"
+}
+rect m5 $tab_x1 [expr {$y - 0.5}] $catt1_x1 [expr {$y + 0.5}]
+hwire m6 [lindex [pad_of $catt1_west $catt1_row] 2] $link_x $y 1.64
+square via5 $link_x $y 0.62
+
+# Cover the tab with vss Metal4
+# The neighbour's meander would otherwise see it past the thin vss line.
+rect m4 [expr {$tab_x1 - 0.45}] [expr {$y - 1.45}] [expr {$catt1_x1 + 0.25}] [expr {$y + 0.75}]
+via 4 [expr {$tab_x1 - 0.2}] [expr {$y - 1.25}]
+
+# Join rows 2 and 3 under the ring
+# The ring stubs drop to Metal4, which runs under the dummies' plates and
+# joins the rows under the ring's Metal5 bar, out of the units' reach.
+foreach {x_join x_ring} [list $join_west [slot_x 0] $join_east [slot_x 9]] {
+    foreach row {2 3} {
+        set y [slot_y $row]
+        square via5 $x_join $y 0.62
+        square m5 $x_join $y 0.62
+        vwire m5 $x_join $y [expr {$y - $join_drop}] 0.4
+        via 4 $x_join [expr {$y - $join_drop}]
+        hwire m4 $x_join $x_ring [expr {$y - $join_drop}] 0.3
+    }
+    vwire m4 $x_ring [expr {[slot_y 2] - $join_drop}] [expr {[slot_y 3] - $join_drop}] 0.3
+}
+
+# Fence the joins from the lanes
+# A vss Metal4 line ends the lanes' fringe field short of each landing.
+foreach x_join [list $join_west $join_east] side {-1 1} {
+    set x [expr {$x_join - 0.85 * $side}]
+    foreach row {2 3} {
+        set y [slot_y $row]
+        vwire m4 $x [expr {$y - 2.1}] [expr {$y + 1.5}] 0.3
+        via 4 $x [expr {$y - 1.9}]
+        via 4 $x [expr {$y + 1.3}]
+    }
+}
 
 # Shield va1 from vtop
-# The vss line runs in the channel between the va1 and vtop rows and
-# wraps Catt1's sides, where its va1 plate sits among vtop units.
+# The vss line runs in the channel between the va1 and vtop rows, 0.6 um
+# under the vtop MIMs to stay far from the va1 straps, and steps down to
+# its TopVia2s in the ring channels.
 set shield_y [expr {$array_y + 2 * $pitch_y}]
-set catt1_mim [mim_of 4 2]
-set west_leg [list [expr {[lindex [mim_of 3 2] 2] + 0.6}] [expr {[lindex $catt1_mim 0] - 0.6}]]
-set east_leg [list [expr {[lindex $catt1_mim 2] + 0.6}] [expr {[lindex [mim_of 5 2] 0] - 0.6}]]
-rect m6 [expr {[slot_x 0] - 1.1}] [expr {$shield_y - 1.0}] [lindex $west_leg 1] [expr {$shield_y + 1.0}]
-rect m6 [lindex $east_leg 0] [expr {$shield_y - 1.0}] [expr {[slot_x 9] + 1.1}] [expr {$shield_y + 1.0}]
-rect m6 [lindex $west_leg 0] [expr {$shield_y - 1.0}] [lindex $west_leg 1] [expr {$cy2 + 1.0}]
-rect m6 [lindex $east_leg 0] [expr {$shield_y - 1.0}] [lindex $east_leg 1] [expr {$cy2 + 1.0}]
+set shield_top [expr {[slot_y 2] - 4.0 - 0.6}]
+set shield_bottom [expr {$shield_top - 1.64}]
+set ring_x1 [expr {[slot_x 0] + 4.6}]
+set ring_x2 [expr {[slot_x 9] - 4.6}]
+rect m6 $ring_x1 $shield_bottom $catt1_x1 $shield_top
+rect m6 $catt1_x2 $shield_bottom $ring_x2 $shield_top
+rect m6 [expr {[slot_x 0] - 1.1}] [expr {$shield_y - 1.0}] $ring_x1 [expr {$shield_y + 1.0}]
+rect m6 $ring_x2 [expr {$shield_y - 1.0}] [expr {[slot_x 9] + 1.1}] [expr {$shield_y + 1.0}]
+rect m6 [expr {$ring_x1 - 1.64}] [expr {$shield_y - 1.0}] $ring_x1 $shield_top
+rect m6 $ring_x2 [expr {$shield_y - 1.0}] [expr {$ring_x2 + 1.64}] $shield_top
 topvia2 [slot_x 0] $shield_y
 topvia2 [slot_x 9] $shield_y
+
+# Fill the channels with vss Metal5
+# Metal5 fills the channels between rows 1 to 4 and between the units of
+# rows 2 and 3. It ends the fringe field of every plate edge and hides the
+# lanes, so all vtop units see the same surroundings. It keeps 0.35 um off
+# the plates and tabs, 1.2 um off Catt1's plate and 0.6 um off the join
+# landings to hold down the load it adds, and comes to 0.24 um only beside
+# Catt1's tab. The ring's Metal5 bars tie it to vss.
+set fill_space 0.35
+set catt1_keepout [list [expr {$catt1_x1 - 1.2}] [expr {$catt1_y1 - 1.2}] \
+    [expr {$catt1_x2 + 1.2}] [expr {$catt1_y2 + 1.2}]]
+set landing_keepouts [list [list [expr {$tab_x1 - $space}] [expr {[slot_y $catt1_row] - 0.5 - $space}] \
+    $catt1_x1 [expr {[slot_y $catt1_row] + 0.5 + $space}]]]
+foreach x_join [list $join_west $join_east] ring_edge [list $ring_x1 $ring_x2] {
+    foreach row {2 3} {
+        set y [slot_y $row]
+        set x1 [expr {min($x_join - 0.91, $ring_edge)}]
+        set x2 [expr {max($x_join + 0.91, $ring_edge)}]
+        lappend landing_keepouts [list $x1 [expr {$y - $join_drop - 0.8}] $x2 [expr {$y + 0.91}]]
+    }
+}
+for {set row 1} {$row < 4} {incr row} {
+    set y1 [expr {[slot_y $row] + 4.6 + $fill_space}]
+    set y2 [expr {[slot_y [expr {$row + 1}]] - 4.6 - $fill_space}]
+    set keepouts [list $catt1_keepout]
+    foreach route $routes {
+        lassign $route name column route_row lane
+        if {$route_row == $row + 1} {
+            set x_tab [expr {$lane - 0.7}]
+            set tab_y [expr {[slot_y $route_row] - 5.4 - $fill_space}]
+            lappend keepouts [list [expr {$x_tab - 0.25 - $fill_space}] $tab_y [expr {$x_tab + 0.25 + $fill_space}] $y2]
+        }
+    }
+    paint_around m5 [list [slot_x 0] $y1 [slot_x 9] $y2] $keepouts
+}
+foreach row {2 3} {
+    set y1 [expr {[slot_y $row] - 4.6 - $fill_space}]
+    set y2 [expr {[slot_y $row] + 4.6 + $fill_space}]
+    set x1 $ring_x1
+    for {set column 1} {$column <= 9} {incr column} {
+        if {$column < 9} {
+            set x2 [expr {[lindex [plate_of $column $row] 0] - $fill_space}]
+        } else {
+            set x2 $ring_x2
+        }
+        paint_around m5 [list $x1 $y1 $x2 $y2] [list $catt1_keepout {*}$landing_keepouts]
+        if {$column < 9} {
+            set gap $fill_space
+            if {$row == $catt1_row && $column == $catt1_west} {set gap $space}
+            set x1 [expr {[lindex [plate_of $column $row] 2] + $gap}]
+        }
+    }
+}
 
 # Tie the ring to vss
 # TopMetal2 joins the dummies' top plates, Metal5 their bottom plates.
@@ -401,7 +566,8 @@ foreach row {1 4} {
 }
 
 # Tie the termination unit's bottom plate to the ring
-vwire m5 [slot_x 5] [expr {[slot_y 4] + 4.6}] [expr {[slot_y 5] - 4.6}] 2.0
+set term_x [slot_x [expr {[lsearch [lindex [dict get $placement 4] 1] term] + 1}]]
+vwire m5 $term_x [expr {[slot_y 4] + 4.6}] [expr {[slot_y 5] - 4.6}] 2.0
 
 # Plan the wires to the reset cell
 # Its pins run vtop, vss, va1, vbot, va2 from west to east: vtop comes down
@@ -415,19 +581,28 @@ foreach net {vtop vss va1 vbot va2 arst} {
 }
 
 # Bring va1 from Catt2's plate down the ring channel
+# TopMetal1 only goes as far as needed to pass Catt2's Metal5 tie to va2.
+# A narrow Metal3 line takes va1 the rest of the way, since every micron of
+# TopMetal1 adds about 80 aF to va1.
 set va1_x $pin_x(va1)
-set va1_via_y [expr {$landing + 2.0}]
+set va1_via_y [expr {[slot_y 1] - 2.55}]
+set va1_pin_via_y [expr {$landing + 1.5}]
 hwire m6 $va1_x [lindex [pad_of 1 1] 0] [slot_y 1] 1.64
 vwire m6 $va1_x [slot_y 1] $va1_via_y 1.64
-set end [drop $va1_x $va1_via_y 6 2]
-vwire m2 $va1_x $end $reset_pin_y 0.2
+square m5 $va1_x $va1_via_y 0.62
+square via5 $va1_x $va1_via_y 0.62
+vwire m5 $va1_x $va1_via_y [expr {$va1_via_y - 0.7}] 0.4
+set end [drop $va1_x [expr {$va1_via_y - 0.7}] 5 3]
+vwire m3 $va1_x $end $va1_pin_via_y 0.3
+via 2 $va1_x $va1_pin_via_y
+vwire m2 $va1_x $va1_pin_via_y $reset_pin_y 0.2
 
-# Bring vtop out west between its two rows
+# Bring vtop out west from the row join
 set vtop_y [expr {$array_y + 3 * $pitch_y}]
 set vtop_top [expr {$landing + 3.15}]
-hwire m6 [slot_x 1] $vtop_lane $vtop_y 2.0
-topvia2 $vtop_lane $vtop_y
-vwire m7 $vtop_lane $vtop_y $vtop_top 2.0
+hwire m4 [slot_x 0] $vtop_lane $vtop_y 0.3
+drop $vtop_lane [expr {$vtop_y + 2.7}] 7 4
+vwire m7 $vtop_lane [expr {$vtop_y + 2.7}] $vtop_top 2.0
 drop $vtop_lane $vtop_top 7 3
 hwire m3 $vtop_lane $pin_x(vtop) $landing 0.3
 via 2 $pin_x(vtop) $landing
@@ -455,7 +630,7 @@ vwire m2 $pin_x(va2) $end $reset_pin_y 0.2
 # The vss lane takes its tie from the ring's west TopVia1 under the vtop lane.
 hwire m6 -0.5 $shield_lane [slot_y 1] 2.0
 topvia2 $shield_lane [slot_y 1]
-vwire m7 $shield_lane [expr {$landing + 3.0}] [expr {$vtop_y + 1.0}] 2.0
+vwire m7 $shield_lane [expr {$landing + 3.0}] [expr {$vtop_y + 4.0}] 2.0
 
 # Join Catt2's bottom plate to va2 in Metal4, under the ring's vss plate
 lassign [mim_of 1 1] mx1 my1 mx2 my2
@@ -523,17 +698,26 @@ proc meander_for {x_tab y_tab lane center_x center_y extra} {
 }
 
 # Find the longest of the shortest routes
+# A route around Catt1 adds its legs through the gap and under Catt1.
+set bypass_y [expr {[slot_y $catt1_row] - $pitch_y / 2.0}]
+proc shortest_route {y_tab lane drop bp} {
+    global bp_y bypass_x
+    set length [expr {0.7 + $y_tab - $bp_y + abs($bp - $drop)}]
+    if {$drop != $lane} {
+        set length [expr {$length + abs($bypass_x - $lane) + abs($bypass_x - $drop)}]
+    }
+    return $length
+}
 set longest 0.0
 foreach route $routes {
-    lassign $route name column row lane position switch_x bp track
+    lassign $route name column row lane position switch_x bp track drop
     set y_tab [expr {[slot_y $row] - 5.65}]
-    set shortest [expr {0.7 + $y_tab - $bp_y + abs($bp - $lane)}]
-    set longest [expr {max($longest, $shortest)}]
+    set longest [expr {max($longest, [shortest_route $y_tab $lane $drop $bp])}]
 }
 
 set route_lengths {}
 foreach route $routes {
-    lassign $route name column row lane position switch_x bp track
+    lassign $route name column row lane position switch_x bp track drop
     set center_x [slot_x $column]
     set center_y [slot_y $row]
     set x_tab [expr {$lane - 0.7}]
@@ -548,20 +732,40 @@ foreach route $routes {
     via 3 $x_tab $y_tab
 
     # meander, lane, track and drop
-    set shortest [expr {0.7 + $y_tab - $bp_y + abs($bp - $lane)}]
+    set shortest [shortest_route $y_tab $lane $drop $bp]
     set points [meander_for $x_tab $y_tab $lane $center_x $center_y [expr {$longest - $shortest}]]
-    path m3 0.3 $points
     set lane_top [lindex $points end]
-    via 3 $lane $lane_top
-    vwire m4 $lane $lane_top $track_y 0.3
-    via 3 $lane $track_y
-    hwire m3 $lane $bp $track_y 0.3
+    if {$drop == $lane} {
+        set lane_path [list $lane $lane_top $lane $track_y]
+    } else {
+        lappend points $bypass_x $lane_top $bypass_x $bypass_y $drop $bypass_y
+        set lane_path [list $drop $bypass_y $drop $track_y]
+    }
+    path m3 0.3 $points
+    via 3 {*}[lrange $lane_path 0 1]
+    path m4 0.3 $lane_path
+    via 3 $drop $track_y
+    hwire m3 $drop $bp $track_y 0.3
     via 2 $bp $track_y
     vwire m2 $bp $track_y $bp_y 0.2
-    set length [expr {[path_length $points] + $lane_top - $bp_y + abs($bp - $lane)}]
+    set length [expr {[path_length $points] + [path_length $lane_path] + abs($bp - $drop) + $track_y - $bp_y}]
     lappend route_lengths $name [format %.2f $length]
 }
 puts "core: bottom-plate route lengths $route_lengths"
+
+# Shield the route around Catt1
+# vss Metal4 covers its Metal3 within reach of Catt1's plate, and vss Metal3
+# and Metal4 between the route and the plate end the route's own fringe field.
+set y1 [expr {$bypass_y - 0.8}]
+set x2 [expr {$bypass_x + 0.9}]
+rect m4 [expr {$bypass_drop - 0.5}] [expr {$bypass_y + 0.5}] $x2 [expr {$catt1_y1 - 0.05}]
+rect m4 [expr {$bypass_drop + 0.5}] $y1 $x2 [expr {$catt1_y1 - 0.05}]
+rect m4 [expr {$catt1_x2 - 0.5}] $y1 $x2 [expr {$catt1_y2 + 4.55}]
+via 4 [expr {$bypass_x + 0.5}] [expr {$bypass_y - 0.4}]
+set blocker_x [expr {$bypass_x - 0.6}]
+set blocker_y [expr {$bypass_y + 0.65}]
+path m3 0.4 [list [expr {$bypass_drop - 0.3}] $blocker_y $blocker_x $blocker_y $blocker_x [expr {$catt1_y2 + 0.5}]]
+via 3 $blocker_x $blocker_y
 
 # Strap the bp outputs of each binary group
 foreach group {bm2 bm1 bl2 bl1} {
