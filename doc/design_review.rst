@@ -93,3 +93,55 @@ whose run is not built yet says so and stands in ``signoff/pending``.
        four cycles.
      - ``function`` and ``wakeup`` run the line reset through the synchroniser; the logic
        bench with asynchronous line_sync is pending
+
+Review of the first landing
+---------------------------
+
+The first landing, the whole circuit converting on the schematic, was reviewed from its
+netlists, schematics, testbenches and the waveforms of a clean-clone CI run, with a few
+extra runs on a copy (a DC sweep of the output buffer in unity gain, and the settle
+sequence with a 0.25 ns step). Rows 13 and 14 of that review concern the power-down and
+active power of the logic and stand in ``signoff/pending`` with the logic's flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The output buffer's loop gain at 1 kHz was 58.3 dB with its input at 0.2 V and
+       77.4 dB at 0.8 V at fast_hot. Its unity-gain error fell from 3.9 LSB at 0.18 V to
+       2.0 LSB at 0.78 V, which bowed the function sequence 0.93 LSB away from its
+       endpoint line at fast_hot. The line-error row is judged at typical only, so CI
+       passed.
+     - serious
+     - The nmos cascode bias put the fold nodes at 0.61 V under a gate node at 0.75 V,
+       so both nmos cascodes were in triode, and the output nmos left saturation at
+       0.2 V. The cascode diode was shortened, the top mirror and the output nmos (with
+       its class-AB reference) were doubled. Loop gain is now 73.8 dB or more at both
+       ends at every locked and crossed corner (schematic).
+     - Project rows ``line_error_all_corners`` (0.5 LSB at every corner),
+       ``outbuf_gain_low`` and ``outbuf_gain_high`` (70 dB) on the ``function`` and
+       ``stability`` benches
+   * - 15
+     - Every xschem leaf was a grid of devices tied by net labels, written by a
+       generator, so no topology could be read from it or edited in xschem.
+     - serious (deliverable)
+     - bias, refbuf, outbuf, core_switch and core_reset are drawn schematics with wires,
+       supplies at the top and the size reasons beside the devices. The generator is
+       gone. The sorted device lines of each netlist were compared before and after and
+       were equal, and the refbuf string keeps its instance names as a bus instance.
+     - Every bench reruns on the drawn netlists
+   * - 16
+     - The settle deck's 5 ns maximum step left 5 ns between points in the settling
+       tail. A rerun with a 0.25 ns step gave 33.8 ns at slow_hot where CI printed 34.6 ns.
+     - minor
+     - The step is bounded at 0.5 ns over the whole run. At slow_hot the same deck gave
+       33.13 ns with a 0.25 ns bound, 33.16 ns with 0.5 ns and 34.27 ns with 5 ns
+       (schematic, development runs), so the 0.5 ns bound costs 305 s of CPU against
+       499 s for 0.25 ns.
+     - ``settle`` bench

@@ -2,8 +2,8 @@
 
 # attenuation capacitor widths, w in um
 # Catt1 fits up to 9.98 um and Catt2 up to 9.96 um before the wires beside them run out of room.
-set catt1_width 9.375
-set catt2_width 9.465
+set catt1_width 9.315
+set catt2_width 9.29
 
 set layout_dir [file dirname [file normalize [info script]]]
 set root [file dirname $layout_dir]

@@ -13,12 +13,12 @@ vsupply33 vdd33_source 0 {vddh}
 rsupply33 vdd33_source vdd33 0.5
 
 * reference as the reference buffer holds it
-* 90 Ohm is the follower's 1/gm, and the string tap sits at 19 of 58 units behind 4.9 kOhm.
+* 90 Ohm is the follower's 1/gm, and the string tap sits at 13 of 40 units behind 3.3 kOhm.
 vref_level vref_source 0 {vrefin_volts}
 rref_level vref_source vref 90
 xref_decouple vref 0 cap_cmim w=30u l=30u m=30
-vbot_level vbot_source 0 {vrefin_volts * 19 / 58}
-rbot_level vbot_source vbot 4.9k
+vbot_level vbot_source 0 {vrefin_volts * 13 / 40}
+rbot_level vbot_source vbot 3.3k
 xbot_decouple vbot 0 cap_cmim w=30u l=30u m=4
 
 * core under test

@@ -51,8 +51,8 @@ xcterm va2 vss cap_cmim w=8u l=8u mm_ok=1
 * Catt2 = C(va2)/7 - Cx2 with C(va2) = 8 Cu + cw_va2 + 0.35 fF reset drain, 111.47 fF
 * Catt1 = C(va1)/7 - Cx1 with C(va1) = 7 Cu + C(va2)/8 + cw_va1 + 0.35 fF reset drain, 111.66 fF
 * The bottom plate of each sits on the node above or below it where its substrate parasitic weighs least.
-xcatt1 va1 vtop cap_cmim w=9.375u l=8u mm_ok=1
-xcatt2 va1 va2 cap_cmim w=9.465u l=8u mm_ok=1
+xcatt1 va1 vtop cap_cmim w=9.315u l=8u mm_ok=1
+xcatt2 va1 va2 cap_cmim w=9.29u l=8u mm_ok=1
 
 * reset switches
 xreset vddf vdd33 vss arst vbot vtop va1 va2 core_reset

@@ -53,14 +53,14 @@ for 0.33 pC} 2720 690 0 0 0.2 0.2 {}
 T {5.4 pF, holds vbot during
 the array reset} 2980 700 0 0 0.2 0.2 {}
 T {string unit, 0.38 kOhm,
-28 uA in 58 units} 3140 270 0 0 0.2 0.2 {}
-T {19 of 58 units give
-vbot/vref = 0.32759} 3140 530 0 0 0.2 0.2 {}
+41 uA in 40 units} 3140 270 0 0 0.2 0.2 {}
+T {13 of 40 units give
+vbot/vref = 0.325} 3140 530 0 0 0.2 0.2 {}
 T {The follower source is vref itself, so the array charge is returned
 by its 1/gm in 3 ns and the loop only trims the remainder within the cycle.} 2520 60 0 0 0.2 0.2 {}
-T {Tap at 19 of 58 units. The tap sits 1.1 mV above (g/3) VREF to cancel the charge that
-the reset switches inject into vtop. Wide units keep the tap near 4.9 kOhm, so the
-charge that a line reset dumps on vbot settles in about 35 ns.} 2920 160 0 0 0.2 0.2 {}
+T {Tap at 13 of 40 units. With the extracted g = 0.9688 the tap sits 1.3 mV above (g/3) VREF,
+which cancels the 1 mV that the reset switches inject into vtop. Wide units keep the tap
+near 3.3 kOhm, so the charge that a line reset dumps on vbot settles in about 25 ns.} 2920 160 0 0 0.2 0.2 {}
 T {bias mirrors and filter} 180 -40 0 0 0.3 0.3 {}
 T {input stage} 1300 -40 0 0 0.3 0.3 {}
 T {second stage} 1840 -40 0 0 0.3 0.3 {}
@@ -249,12 +249,12 @@ C {lab_pin.sym} 2490 500 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2440 640 0 0 {name=l10 sig_type=std_logic lab=nbias}
 C {sg13g2_pr/cap_cmim.sym} 2700 770 0 0 {name=CL model=cap_cmim w=30u l=30u m=30 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2960 770 0 1 {name=CB model=cap_cmim w=30u l=30u m=4 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3040 300 0 0 {name=RTOP[39..1] w=10u l=14.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 3040 560 0 0 {name=RBOT[19..1] w=10u l=14.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3040 270 0 0 {name=l11 sig_type=std_logic lab=t[38..1],vref}
-C {lab_pin.sym} 3040 330 0 0 {name=l12 sig_type=std_logic lab=vbot,t[38..1]}
-C {lab_pin.sym} 3040 530 0 0 {name=l13 sig_type=std_logic lab=b[18..1],vbot}
-C {lab_pin.sym} 3040 590 0 0 {name=l14 sig_type=std_logic lab=vss,b[18..1]}
+C {sg13g2_pr/rppd.sym} 3040 300 0 0 {name=RTOP[27..1] w=10u l=14.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3040 560 0 0 {name=RBOT[13..1] w=10u l=14.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3040 270 0 0 {name=l11 sig_type=std_logic lab=t[26..1],vref}
+C {lab_pin.sym} 3040 330 0 0 {name=l12 sig_type=std_logic lab=vbot,t[26..1]}
+C {lab_pin.sym} 3040 530 0 0 {name=l13 sig_type=std_logic lab=b[12..1],vbot}
+C {lab_pin.sym} 3040 590 0 0 {name=l14 sig_type=std_logic lab=vss,b[12..1]}
 C {lab_wire.sym} 740 500 0 0 {name=l15 sig_type=std_logic lab=pfilt}
 C {lab_wire.sym} 1080 560 0 0 {name=l16 sig_type=std_logic lab=nbias}
 C {lab_wire.sym} 1390 290 0 0 {name=l17 sig_type=std_logic lab=tail}

@@ -69,17 +69,21 @@ logic cells' own power, because the bench drives the decoded pins directly.
 
 ## Using it
 
-You need the machine's ngspice, xschem, Icarus Verilog, Yosys, Tcl and the IHP SG13G2 PDK
-under `PDK_ROOT` (default `/opt/pdk`), and the `signoff` command.
+You need the machine's ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys, Tcl and the
+IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), and the `signoff` command.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds everything (netlists from xschem, the core cell, the logic for co-simulation and as kit cells) and runs the whole circuit through the function bench at the typical corner. |
+| `make` | Builds everything (netlists from xschem, the core cell and its layout, the logic for co-simulation and as kit cells) and runs the whole circuit through the function bench at the typical corner. |
 | `make test` | Runs the tests of the project's own measurements, which CI calls. |
+| `make layout-png` | Draws `doc/core_layout.png` from the core's GDS. |
+| `make crossings` | Runs each block's shortest bench at the crossed corners of `sim/crossings/`, outside CI. |
 
 `signoff` is the project's sign-off tool, and the project needs it. `signoff run
 signoff/sulca.toml` runs every bench at the five corners with a 30-sample mismatch run where
-matching matters, and holds each figure to the specification. Its last line is the verdict,
+matching matters, and holds each figure to the specification. `signoff run
+signoff/core.toml` checks the drawn core (DRC in the kit's KLayout deck, LVS in Magic and
+netgen, capacitance extraction) and runs its carry bench on the extracted netlist. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 `signoff/pending`, which lists every row not met or not built with its reason. While you work,
 `signoff sim signoff/sulca.toml BENCH --corner typical` runs one bench at one corner.
