@@ -123,7 +123,8 @@ active power of the logic and stand in ``signoff/pending`` with the logic's flow
        so both nmos cascodes were in triode, and the output nmos left saturation at
        0.2 V. The cascode diode was shortened, the top mirror and the output nmos (with
        its class-AB reference) were doubled. Loop gain is now 73.8 dB or more at both
-       ends at every locked and crossed corner (schematic).
+       ends at every locked corner (CI run of commit e687223) and every crossed corner,
+       and the endpoint-line error is 0.145 LSB at fast_hot (extracted core).
      - Project rows ``line_error_all_corners`` (0.5 LSB at every corner),
        ``outbuf_gain_low`` and ``outbuf_gain_high`` (70 dB) on the ``function`` and
        ``stability`` benches
@@ -143,5 +144,6 @@ active power of the logic and stand in ``signoff/pending`` with the logic's flow
      - The step is bounded at 0.5 ns over the whole run. At slow_hot the same deck gave
        33.13 ns with a 0.25 ns bound, 33.16 ns with 0.5 ns and 34.27 ns with 5 ns
        (schematic, development runs), so the 0.5 ns bound costs 305 s of CPU against
-       499 s for 0.25 ns.
+       499 s for 0.25 ns. With the extracted core the CI run of commit e687223 gave
+       37.7 ns at slow_hot.
      - ``settle`` bench

@@ -27,45 +27,68 @@ returns to a supply and never to the output.
 
 ## Results
 
-Figures come from one CI run of `.ci/run` on a clean clone of commit ae69bc3 with eight
-cores (`signoff run signoff/sulca.toml`, 18.5 minutes, 130 CPU minutes). Every figure is from
-the schematic with estimated wire loads, because the core is not drawn yet. The worst corner
-is the one with the worst figure; mismatch samples run at typical only.
+Figures come from one CI run of `.ci/run` on a clean clone of commit e687223 with eight
+cores: `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/sulca.toml`
+(SIGNOFF OPEN, everything open is on `signoff/pending`), 39 minutes in all and 262 CPU
+minutes of analysis. The core is drawn, so every whole-macro figure below simulates the
+extracted core (capacitance only) with the bias, buffers and logic on their schematics or
+kit cells. That label is written as "extracted core". The output buffer's rows and the bias
+start-up do not involve the core and are schematic. The worst corner is the one with the worst
+figure; mismatch samples run at typical only.
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
-| function_typical, line error of the 32-code sequence | at most 1 LSB | 0.058 LSB | typical only | met, schematic |
-| function, level error against 200 mV + code x 600 mV / 1024 | at most 12 mV | 1.47 mV | 2.35 mV (fast_hot) | met, schematic |
-| settling, full-scale step to 0.5 LSB | at most 40 ns | 27.6 ns | 34.6 ns (slow_hot) | met, schematic |
-| dnl_major_carry, 30 mismatch samples | at most 0.5 LSB | 0.377 LSB (worst sample) | typical only | met, schematic |
-| carry_systematic (project row), no mismatch | at most 0.15 LSB | 0.010 LSB | 0.019 LSB (fast_hot) | met, schematic |
-| spur_1v2, 20 mV at 5 MHz on vdd12 | at most 0.29 mV | 0.0008 mV | 0.0011 mV (slow_hot) | met, schematic |
-| spur_3v3, 20 mV at 1 MHz on vdd33 | at most 1.5 mV | 0.150 mV | 0.184 mV (slow_hot) | met, schematic |
-| wakeup, error 5 us after release | at most 0.5 LSB | 0.010 LSB | 0.018 LSB (slow_hot) | met, schematic |
-| drift over 10 us after a reset | at most 0.5 LSB | | 0.0005 LSB (fast_hot only) | met, schematic |
-| active_power, every bit toggling | at most 4 mW | 3.03 mW | typical only | met, schematic, logic cells excluded |
-| pd_current, clk and code running | at most 2 uA | | 1.99 uA (fast_hot only) | met, schematic, logic as kit cells |
-| noise, estimate from .noise plus kT/C | at most 200 uVrms | 87.8 uVrms | 99.3 uVrms (slow_hot) | met, schematic estimate |
-| refbuf_phase_margin | at least 60 deg | 68.5 deg | 66.1 deg (fast_hot) | met, schematic |
-| outbuf_phase_margin | at least 60 deg | 64.8 deg | 60.8 deg (fast_hot) | met, schematic |
+| function_typical, line error of the 32-code sequence | at most 1 LSB | 0.065 LSB | typical only | met, extracted core |
+| function, level error against 200 mV + code x 600 mV / 1024 | at most 12 mV | 1.01 mV | 4.36 mV (fast_hot) | met, extracted core |
+| line_error_all_corners (project row) | at most 0.5 LSB | 0.065 LSB | 0.145 LSB (fast_hot) | met, extracted core |
+| settling, full-scale step to 0.5 LSB | at most 40 ns | 29.4 ns | 37.7 ns (slow_hot) | met, extracted core |
+| dnl_major_carry, 30 mismatch samples, whole macro | at most 0.5 LSB | 0.360 LSB (worst sample) | typical only | met, extracted core |
+| dnl_major_carry, 30 mismatch samples, core alone (`signoff/core.toml`) | at most 0.5 LSB | 0.363 LSB (worst sample) | typical only | met, extracted |
+| carry_systematic (project row), no mismatch, whole macro | at most 0.15 LSB | 0.016 LSB | 0.113 LSB (fast_hot) | met, extracted core |
+| carry_systematic_core (project row), no mismatch, core alone | at most 0.15 LSB | 0.015 LSB | 0.115 LSB (fast_hot) | met, extracted |
+| spur_1v2, 20 mV at 5 MHz on vdd12 | at most 0.29 mV | 0.0012 mV | 0.0016 mV (slow_cold) | met, extracted core |
+| spur_3v3, 20 mV at 1 MHz on vdd33 | at most 1.5 mV | 0.150 mV | 0.184 mV (slow_hot) | met, extracted core |
+| wakeup, error 5 us after release | at most 0.5 LSB | 0.0013 LSB | 0.0042 LSB (slow_cold) | met, extracted core |
+| drift over 10 us after a reset | at most 0.5 LSB | | 0.00008 LSB (fast_hot only) | met, extracted core |
+| active_power, every bit toggling | at most 4 mW | 3.17 mW | typical only | met, extracted core, logic cells excluded |
+| pd_current, clk and code running | at most 2 uA | | 1.99 uA (fast_hot only) | met, extracted core, logic as kit cells |
+| noise, estimate from .noise plus kT/C | at most 200 uVrms | 87.8 uVrms | 99.5 uVrms (slow_hot) | met, extracted core, estimate |
+| refbuf_phase_margin, loaded by the core | at least 60 deg | 68.9 deg | 66.4 deg (fast_hot) | met, extracted core |
+| outbuf_phase_margin | at least 60 deg | 68.4 deg | 65.0 deg (fast_hot) | met, schematic |
+| outbuf_gain_low (project row), loop gain at 1 kHz, input 0.2 V | at least 70 dB | 84.4 dB | 73.8 dB (fast_hot) | met, schematic |
+| outbuf_gain_high (project row), loop gain at 1 kHz, input 0.8 V | at least 70 dB | 92.5 dB | 86.7 dB (fast_hot) | met, schematic |
 | bias_startup | at most 1 us | 0.18 us | 0.20 us (slow_hot) | met, schematic |
-| spur_1v2_stretch | at most 0.15 mV | 0.0008 mV | 0.0011 mV (slow_hot) | met, schematic (stretch) |
+| spur_1v2_stretch | at most 0.15 mV | 0.0012 mV | 0.0016 mV (slow_cold) | met, extracted core (stretch) |
 | sfdr, model | at least 62 dBc | | | pending, the model is not built |
 | sfdr_stretch, model | at least 68 dBc | | | not measured, the model is not built |
 | model_agreement | at most 0.3 LSB | | | pending, the model is not built |
 | logic_bench, logic_reset | 0 | | | pending, not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | pending, the flow is not built |
 
-The drift bench also prints the off current of the reset switches into vtop, with va1 weighted
-by 1/8 and va2 by 1/64. It was added after that run, and a run of the drift bench alone at
-fast_hot (`signoff sim signoff/sulca.toml drift --corner fast_hot`, schematic) gave 0.013 pA
-against the 43 pA budget.
+The core passes the kit's KLayout DRC deck with no error, matches its schematic in Magic and
+netgen, and both planted faults are caught in that run (the halved Miller capacitors of the
+output buffer fail `outbuf_phase_margin`, and the missing via in the layout fails LVS). Its
+extracted capacitances, the sizing of the attenuation capacitors and the reference for the
+extracted g are in `doc/core_layout.md`, and the crossed corners in `doc/crossed_corners.md`.
+The drift bench also prints the off current of the reset switches, read from a schematic copy
+of the reset cell held at the code-1023 levels, with va1 weighted by 1/8 and va2 by 1/64: 0.016
+pA at fast_hot against a budget of 43 pA.
 
-Two rows pass with little margin. The power-down current is 1.99 uA at fast_hot, almost all
+The CI run is above its 30-minute aim. The two 30-sample mismatch runs set its length: the
+whole-macro `dnl` bench takes 79 and the core's `carry` bench 69 of the 262 CPU minutes. The
+carry bench holds each code for 50 ns instead of the 100 ns of the macro's bench, because the
+top plate settles within a few nanoseconds, and the settle bench bounds its step at 0.5 ns,
+which costs about 60 % of a 0.25 ns bound with the same figure.
+
+A few rows pass with little margin. The power-down current is 1.99 uA at fast_hot, almost all
 of it on vdd12. While the clock is gated low, the input flops' master latches stay
-transparent, so the toggling code bus keeps switching them. The line error at fast_hot is
-0.94 LSB, although its limit applies at typical only. The active power figure excludes the
-logic cells' own power, because the bench drives the decoded pins directly.
+transparent, so the toggling code bus keeps switching them. Settling is 37.7 ns at slow_hot.
+The extracted bottom-plate routes add about 15 fF to each plate, so VREF dips by 8.4 mV on a
+step, where a development run on the schematic core showed 5.3 mV, and the heavier plates and
+the larger dip lengthen the tail. The wiring on va1 is
+14.3 fF against a budget of 6 fF, which moves the carries by about 0.11 LSB at the capacitor
+corners. The active power figure excludes the logic cells' own power, because the bench drives
+the decoded pins directly.
 
 ## Using it
 
@@ -95,7 +118,7 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 | vdd12 | supply | 1.08 to 1.32 V | logic, pre-drivers |
 | vdd33 | supply | 3.0 to 3.6 V | bias, buffers, reset gate drive |
 | vss | ground | 0 V | |
-| vrefin | input | 0.600 V / g = 0.6139 V | bench reference, through its source impedance |
+| vrefin | input | 0.600 V / g = 0.6194 V | bench reference, through its source impedance |
 | out | output | 0.2 to 0.8 V | into 2 pF, pulled to vss in power-down |
 | clk | input | 1.2 V | 20 MHz sample clock, may keep running in power-down |
 | code[9:0] | input | 1.2 V | sampled on the rising edge of clk |

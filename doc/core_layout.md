@@ -46,4 +46,4 @@ A unit on va_k weighs 1/8 of a unit on the node above when Catt_k + Cx_k = C(va_
 
 ## Reference for the extracted g
 
-VREFIN is restated as 0.600 V / g = 0.6194 V, and the VBOT tap as 13 of 40 units of the rppd string, so VBOT/VREF = 0.325 and VBOT = 201.3 mV. That is 1.3 mV above (g/3) VREF, which cancels the 1 mV that the reset switches inject into vtop when they open. The function bench at typical then gave 200.08 mV at code 0 and 798.4 mV at code 1023, a level error of 1.05 mV and an endpoint-line error of 0.108 LSB (`signoff sim signoff/sulca.toml function --corner typical`, extracted core, schematic buffers).
+VREFIN is restated as 0.600 V / g = 0.6194 V, and the VBOT tap as 13 of 40 units of the rppd string, so VBOT/VREF = 0.325 and VBOT = 201.3 mV. That is 1.3 mV above (g/3) VREF, which cancels the 1 mV that the reset switches inject into vtop when they open. The function bench at typical then gave 200.08 mV at code 0 and 798.41 mV at code 1023, a level error of 1.01 mV and an endpoint-line error of 0.065 LSB (CI run of commit e687223, extracted core, schematic buffers). At fast_hot the bcs capacitors shrink against the fixed wiring, and code 1023 lands at 795.05 mV.

@@ -32,3 +32,7 @@ The synthesised logic, 135 kit cells, took about 84 s of CPU for 300 ns in ngspi
 ## Unknown code bus at slow_cold
 The function bench at slow_cold read 799 mV for every code. Its direct operating point failed, because the logic's outputs are unknown before Icarus runs, and ngspice fell back to a transient operating point. The d_source of the code bus then never delivered its values, so the code bus stayed unknown and every bottom plate went to VREF. The wake-up bench passed at that corner only because its code was 1023. The edges of the control pins also passed through the bridges' unknown band, and Verilog counted 0 to X and X to 1 as two rising edges, so the wake-up count ran short.
 The code bus is now a set of PWL sources written by the vector generator, and every bridge into the logic has one threshold at vdd/2. The function bench at slow_cold then gave 0.46 mV. Its operating point still falls back to the transient method, which signoff notes, and the logic's reset then sets every state.
+
+## Reset off current not readable on the extracted core
+The drift bench read the off current of the three reset switches from device probes such as @n.xdac.xcore.xreset.xmr0.nsg13_hv_nmos[ids]. Magic renumbers the devices of the extracted core, so these probes no longer exist once the layout is simulated.
+A schematic copy of the reset cell now sits beside the macro in the drift bench, with the same gate drive and its nodes held by sources at the code-1023 levels of vtop, va1 and va2 (0.8, 0.8 and 0.73 V from a solution of the extracted capacitance network). Its off current at fast_hot is 0.016 pA against 0.013 pA from the old probes on the schematic.
