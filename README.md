@@ -84,8 +84,9 @@ A few rows pass with little margin. The power-down current is 1.99 uA at fast_ho
 of it on vdd12. While the clock is gated low, the input flops' master latches stay
 transparent, so the toggling code bus keeps switching them. Settling is 37.7 ns at slow_hot.
 The extracted bottom-plate routes add about 15 fF to each plate, so VREF dips by 8.4 mV on a
-step, where a development run on the schematic core showed 5.3 mV, and the heavier plates and
-the larger dip lengthen the tail. The wiring on va1 is
+step, where a development run on the schematic core showed 5.3 mV. In the settle run at
+slow_hot of that CI run, VREF then overshoots by about 1.6 mV between 12 and 21 ns and the
+output tail follows its recovery: 1.4 LSB from final at 30 ns and 0.4 LSB at 39 ns. The wiring on va1 is
 14.3 fF against a budget of 6 fF, which moves the carries by about 0.11 LSB at the capacitor
 corners. The active power figure excludes the logic cells' own power, because the bench drives
 the decoded pins directly.
