@@ -241,8 +241,12 @@ proc figures::stability {folder} {
     set loops [measure::read_table [file join $folder loop.dat]]
     set frequencies [measure::column $loops frequency]
     lassign [measure::loop_margin $frequencies [measure::column $loops ref_re] [measure::column $loops ref_im]] ref_unity ref_margin
-    lassign [measure::loop_margin $frequencies [measure::column $loops low_re] [measure::column $loops low_im]] low_unity low_margin
-    lassign [measure::loop_margin $frequencies [measure::column $loops high_re] [measure::column $loops high_im]] high_unity high_margin
+    foreach end {low high} {
+        set real($end) [measure::column $loops ${end}_re]
+        set imaginary($end) [measure::column $loops ${end}_im]
+    }
+    lassign [measure::loop_margin $frequencies $real(low) $imaginary(low)] low_unity low_margin
+    lassign [measure::loop_margin $frequencies $real(high) $imaginary(high)] high_unity high_margin
 
     set step [measure::read_table [file join $folder step.dat]]
     set times [measure::column $step time]
@@ -257,8 +261,8 @@ proc figures::stability {folder} {
     measure::report outbuf_slew_v_per_us [expr {1e-6 * min($rising, $falling)}]
 
     # output loop gain at 1 kHz at both ends of the range
-    measure::report outbuf_gain_low_db [measure::gain_db $frequencies [measure::column $loops low_re] [measure::column $loops low_im] 1e3]
-    measure::report outbuf_gain_high_db [measure::gain_db $frequencies [measure::column $loops high_re] [measure::column $loops high_im] 1e3]
+    measure::report outbuf_gain_low_db [measure::gain_db $frequencies $real(low) $imaginary(low) 1e3]
+    measure::report outbuf_gain_high_db [measure::gain_db $frequencies $real(high) $imaginary(high) 1e3]
 }
 
 # Bias start-up after a supply ramp and after a power-down release
