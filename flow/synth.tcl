@@ -4,7 +4,8 @@ yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-# read and elaborate
+# read the kit cells as black boxes, for the clock gate, then the logic
+read_liberty -lib $liberty
 read_slang rtl/sulca_clock_gate.sv rtl/sulca_logic.sv --top sulca_logic
 hierarchy -top sulca_logic
 
