@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists cells logic logic-cells layout layout-png crossings test function clean
+.PHONY: all build netlists cells logic logic-cells flow layout layout-png plots crossings test function clean
 
 all: build function
 
@@ -55,26 +55,33 @@ doc/core_layout.png: build/layout/core.gds flow/core_layout_png.py
 function: build
 	signoff sim signoff/sulca.toml function --corner typical
 
-# compile the logic for co-simulation
+# compile the logic for co-simulation, with the kit's models of the clock-gate cells
 LOGIC_SOURCES := rtl/sulca_clock_gate.sv rtl/sulca_logic.sv rtl/sulca_logic_cosim.sv
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_MODELS := -l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v
 
 logic: build/logic/sulca_logic.vvp
 
+# Icarus does not time the kit's ifnone paths and says so for every cell; those lines are dropped.
 build/logic/sulca_logic.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $(LOGIC_SOURCES)
+	set -o pipefail; iverilog -g2012 -Wall -o $@ $(LOGIC_SOURCES) $(KIT_MODELS) 2>&1 \
+	    | { grep -v 'sorry: ifnone with an edge-sensitive path' || true; }
 
 # synthesise the logic onto kit cells for the power benches
+LOGIC_PINS := clk rst_n pd line_sync $(foreach bit,0 1 2 3 4 5 6 7 8 9,code$(bit)) \
+	$(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14,therm$(bit)) \
+	mid0 mid1 mid2 lsb0 lsb1 lsb2 arst aen ready
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-logic-cells: build/logic/sulca_logic_cells.spice
+logic-cells: build/logic/sulca_logic_cells.spice build/logic/sulca_logic_routed.spice
 
 build/logic/sulca_logic_cells.v: flow/synth.tcl rtl/sulca_clock_gate.sv rtl/sulca_logic.sv
 	@mkdir -p $(@D)
 	yosys -q -c flow/synth.tcl -l build/logic/synth.log
 
 build/logic/sulca_logic_cells.spice: build/logic/sulca_logic_cells.v flow/cells_spice.tcl
-	tclsh flow/cells_spice.tcl $< $(STDCELL_SPICE) $@
+	tclsh flow/cells_spice.tcl $< $(STDCELL_SPICE) $@ sulca_logic_cells $(LOGIC_PINS)
 
 # run each block's shortest bench at the crossed corners, outside CI
 CROSSINGS := slow_cold,split_cold,fast_hot_low,fast_hot_split,slow_mos_fast_passives,fast_mos_slow_passives,sf_cold_split_low,fs_hot_split_high,fs_hot_split_low
@@ -82,6 +89,56 @@ CROSSINGS := slow_cold,split_cold,fast_hot_low,fast_hot_split,slow_mos_fast_pass
 crossings: build
 	signoff sim sim/crossings/sulca.toml startup stability --corner $(CROSSINGS) -j 3 --out build/crossings/sulca
 	signoff sim sim/crossings/core.toml carry --samples 0 --corner $(CROSSINGS) -j 3 --out build/crossings/core
+
+# Logic flow
+FLOW_SOURCES := flow/flow.tcl flow/reports.tcl flow/config.mk flow/constraint.sdc \
+	flow/make_tracks.tcl flow/fastroute.tcl flow/corner_slack.tcl
+
+flow: build/logic/sulca_logic_routed.spice
+
+# route the logic in the stock flow
+build/flow/sulca_logic_routed.v: $(FLOW_SOURCES) rtl/sulca_clock_gate.sv rtl/sulca_logic.sv
+	tclsh flow/flow.tcl build/flow
+
+# the routed netlist with its clock tree and fill cells
+build/logic/sulca_logic_routed.spice: build/flow/sulca_logic_routed.v flow/cells_spice.tcl
+	@mkdir -p $(@D)
+	tclsh flow/cells_spice.tcl $< $(STDCELL_SPICE) $@ sulca_logic_routed $(LOGIC_PINS)
+
+# Model records
+MODEL_RECORDS := build/model/records
+
+.PHONY: model-records model-linearity model-tones
+
+model-records: model-linearity model-tones
+
+# static INL and DNL of every code and SFDR at 1 MHz, 30 mismatch samples
+model-linearity: build
+	signoff sim sim/model/records.toml linearity --corner typical --samples 30 -j 2 --out $(MODEL_RECORDS)/linearity
+	tclsh sim/model/records.tcl linearity $(MODEL_RECORDS)/linearity build/model/linearity.txt
+
+# SFDR against tone frequency, two mismatch samples
+model-tones: build
+	signoff sim sim/model/records.toml tones --corner typical --samples 2 -j 2 --out $(MODEL_RECORDS)/tones
+	tclsh sim/model/records.tcl tones $(MODEL_RECORDS)/tones build/model/tones.txt
+
+# Datasheet curves
+# PLOT_RUN is the folder of a whole `signoff run signoff/sulca.toml`, and PLOT_RECORDS
+# the folder of `make model-linearity` (build/model/records/linearity) for the INL curve.
+PLOT_RUN ?= build/signoff/sulca
+PLOT_RECORDS ?=
+SCHEMATIC_PNGS := $(patsubst %,doc/schematics/%.png,$(LEAVES))
+
+plots: $(SCHEMATIC_PNGS) doc/core_layout.png
+	signoff sim sim/plots/sulca.toml psrr --corner typical --out build/plots/psrr
+	tclsh sim/plots/plots.tcl $(PLOT_RUN) build/plots doc/plots $(PLOT_RECORDS)
+
+# print a leaf schematic and cut the page to the drawing
+doc/schematics/%.png: xschem/%.sch sim/plots/crop_svg.tcl
+	@mkdir -p $(@D) build/schematics $(HOME)/.xschem
+	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' --command 'xschem zoom_full; xschem print svg $(abspath build/schematics/$*.svg); exit' $< >/dev/null
+	tclsh sim/plots/crop_svg.tcl build/schematics/$*.svg build/schematics/$*.cut.svg
+	rsvg-convert -w 1600 -b white build/schematics/$*.cut.svg -o $@
 
 # run the measurement tests
 test:

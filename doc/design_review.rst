@@ -100,8 +100,7 @@ Review of the first landing
 The first landing, the whole circuit converting on the schematic, was reviewed from its
 netlists, schematics, testbenches and the waveforms of a clean-clone CI run, with a few
 extra runs on a copy (a DC sweep of the output buffer in unity gain, and the settle
-sequence with a 0.25 ns step). Rows 13 and 14 of that review concern the power-down and
-active power of the logic and stand in ``signoff/pending`` with the logic's flow.
+sequence with a 0.25 ns step).
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +127,35 @@ active power of the logic and stand in ``signoff/pending`` with the logic's flow
      - Project rows ``line_error_all_corners`` (0.5 LSB at every corner),
        ``outbuf_gain_low`` and ``outbuf_gain_high`` (70 dB) on the ``function`` and
        ``stability`` benches
+   * - 13
+     - pd_current was 1.99 uA against its 2 uA limit at fast_hot, 1.96 uA of it on vdd12.
+       The finding read it as the input flops' master latches following the code bus while
+       the gated clock parked low, and asked for 1.0 uA or less on the routed netlist with
+       its clock-tree buffers.
+     - serious
+     - Measured on the kit cells at fast_hot, the code bus added only 0.007 uA, because the
+       kit flop takes D through a NAND with its reset. The free-running clock added 0.456 uA
+       by switching the former latch-and-AND gate, and leakage was 1.357 uA. The clock now
+       meets a NOR gate held by sleep, ahead of sg13g2_lgcp_1 and an inverter, so gclk parks
+       high and nothing behind the NOR switches asleep. The sequencer's state is held in
+       aen, arst and ready (51 to 46 flops). The stock flow's port buffers (9.69 uA) are
+       turned off and the clock tree uses sg13g2_buf_1. The routed netlist gives 1.60 uA,
+       which meets the specification's 2 uA but not the 1.0 uA budget, because the 46 flops
+       leak about 19 nA each at ff and 85 C. The budget stands in ``signoff/pending``.
+     - ``pdcurrent`` bench on the routed netlist, rows ``pd_current`` and
+       ``pd_current_budget``
+   * - 14
+     - The active power bench drove the decoded pins, so its 3.03 mW left out the logic's
+       own power.
+     - serious
+     - The ``power`` bench adds the routed logic's power from OpenSTA at the kit's typical
+       Liberty corner, with the flow's SPEF, clk at 20 MHz, every code bit toggling each
+       cycle and each decoded pin loaded by the switch inputs that it drives. The routed
+       logic at transistor level with the macro could not serve: ngspice found no operating
+       point for the two joined at typical, and the logic alone took about 10 CPU minutes
+       per microsecond and stopped with a time step too small at a clock edge before the end
+       of its 80-cycle wake-up.
+     - ``power`` bench, row ``active_power``
    * - 15
      - Every xschem leaf was a grid of devices tied by net labels, written by a
        generator, so no topology could be read from it or edited in xschem.

@@ -1,16 +1,22 @@
 # Gate netlist to SPICE
-# Usage: tclsh flow/cells_spice.tcl NETLIST.v CELLS.spice OUT.spice
-# Pins follow the kit's .subckt lines; VDD and VSS go to vdd12 and vss.
+# Usage: tclsh flow/cells_spice.tcl NETLIST.v CELLS.spice OUT.spice [NAME [PORT ...]]
+# Pins follow the kit's .subckt lines; VDD and VSS go to vdd12 and vss. NAME defaults
+# to MODULE_cells, and the PORT list, when given, fixes the order of the subcircuit's pins.
 
-lassign $argv verilog_path cells_path out_path
+lassign $argv verilog_path cells_path out_path subckt
+set port_order [lrange $argv 4 end]
 if {$out_path eq ""} {
-    puts stderr "usage: cells_spice.tcl NETLIST.v CELLS.spice OUT.spice"
+    puts stderr "usage: cells_spice.tcl NETLIST.v CELLS.spice OUT.spice \[NAME \[PORT ...\]\]"
     exit 2
 }
 
-# Turn a Verilog net name into a SPICE node
-proc node {name} {
-    set name [string trim $name]
+proc fail {message} {
+    puts stderr "cells_spice: $message"
+    exit 1
+}
+
+# Turn a Verilog name into a SPICE name
+proc plain {name} {
     if {[string index $name 0] eq "\\"} {
         set name [string range $name 1 end]
     }
@@ -19,12 +25,36 @@ proc node {name} {
     return $name
 }
 
-# Read the pin order of every kit cell
+# Turn a Verilog net name into a SPICE node
+# Two names that end up on one node would short two nets, so that stops the conversion.
+set node_names [dict create]
+proc node {name} {
+    global node_names
+    set name [string trimleft [string trim $name] \\]
+    if {[regexp {^\d+'[bhd]} $name]} {
+        fail "constant $name on a pin has no node"
+    }
+    set node [plain $name]
+    if {[dict exists $node_names $node] && [dict get $node_names $node] ne $name} {
+        fail "nets [dict get $node_names $node] and $name both map to node $node"
+    }
+    dict set node_names $node $name
+    return $node
+}
+
+# Read the pin order and device count of every kit cell
 set channel [open $cells_path r]
 set pin_order [dict create]
+set devices [dict create]
+set cell ""
 foreach line [split [read $channel] \n] {
     if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell pins]} {
         dict set pin_order $cell [regexp -all -inline {\S+} $pins]
+        dict set devices $cell 0
+    } elseif {[regexp -nocase {^\.ends} $line]} {
+        set cell ""
+    } elseif {$cell ne "" && [regexp -nocase {^[xmrcd]} $line]} {
+        dict incr devices $cell
     }
 }
 close $channel
@@ -34,19 +64,53 @@ set channel [open $verilog_path r]
 set text [read $channel]
 close $channel
 regsub -all {/\*.*?\*/} $text {} text
+regsub -all -line {//.*$} $text {} text
 
 if {![regexp {module\s+(\S+)\s*\(([^;]*)\);} $text -> module port_text]} {
-    puts stderr "cells_spice: no module in $verilog_path"
-    exit 1
+    fail "no module in $verilog_path"
 }
-set ports [lmap port [split $port_text ,] {node $port}]
+if {[regexp -line {^\s*assign\s+(.*);} $text -> assignment]} {
+    fail "assign $assignment has no cell to carry it"
+}
+if {$subckt eq ""} {
+    set subckt ${module}_cells
+}
+
+# Expand bus ports bit by bit, lowest bit first
+set widths [dict create]
+foreach {match range name} [regexp -all -inline {(?:input|output|inout)\s+\[(\d+:\d+)\]\s+([^;\s]+)\s*;} $text] {
+    dict set widths $name [split $range :]
+}
+set ports {}
+foreach port [split $port_text ,] {
+    set port [string trim $port]
+    if {[dict exists $widths $port]} {
+        lassign [dict get $widths $port] high low
+        for {set bit [expr {min($high, $low)}]} {$bit <= max($high, $low)} {incr bit} {
+            lappend ports [node "$port\[$bit\]"]
+        }
+    } else {
+        lappend ports [node $port]
+    }
+}
+
+# Check a given port order against the netlist's ports
+if {[llength $port_order] > 0} {
+    if {[lsort $port_order] ne [lsort $ports]} {
+        fail "ports of $verilog_path ([lsort $ports]) differ from the order given ([lsort $port_order])"
+    }
+    set ports $port_order
+}
 
 set instances {}
+set empty 0
 set pattern {(sg13g2_\w+)\s+(\S+)\s*\(([^;]*)\);}
 foreach {match cell name connections} [regexp -all -inline $pattern $text] {
     if {![dict exists $pin_order $cell]} {
-        puts stderr "cells_spice: cell $cell is not in $cells_path"
-        exit 1
+        fail "cell $cell is not in $cells_path"
+    }
+    if {[dict get $devices $cell] == 0} {
+        incr empty
     }
     set pins [dict create]
     foreach {all pin net} [regexp -all -inline {\.(\w+)\(([^()]*)\)} $connections] {
@@ -61,25 +125,24 @@ foreach {match cell name connections} [regexp -all -inline $pattern $text] {
                 if {[dict exists $pins $pin]} {
                     lappend nodes [dict get $pins $pin]
                 } else {
-                    lappend nodes [node "open_${name}_$pin"]
+                    lappend nodes "open_[plain [string trim $name]]_$pin"
                 }
             }
         }
     }
-    lappend instances "x[node $name] [join $nodes] $cell"
+    lappend instances "x[plain [string trim $name]] [join $nodes] $cell"
 }
 if {[llength $instances] == 0} {
-    puts stderr "cells_spice: no kit cells in $verilog_path"
-    exit 1
+    fail "no kit cells in $verilog_path"
 }
 
 # Write the subcircuit
 set channel [open $out_path w]
 puts $channel "* $module as kit cells: generated by flow/cells_spice.tcl from $verilog_path"
-puts $channel ".subckt ${module}_cells vdd12 vss [join $ports]"
+puts $channel ".subckt $subckt vdd12 vss [join $ports]"
 foreach instance $instances {
     puts $channel $instance
 }
-puts $channel ".ends ${module}_cells"
+puts $channel ".ends $subckt"
 close $channel
-puts "cells_spice: [llength $instances] cells written to $out_path"
+puts "cells_spice: [llength $instances] cells written to $out_path, $empty of them without devices"

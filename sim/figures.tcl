@@ -200,18 +200,40 @@ proc figures::drift {folder} {
     measure::report off_pa [expr {1e12 * abs($off)}]
 }
 
-# Average power of both rails while every bit toggles
-# The window holds eight whole periods of the 0, 1023 pattern.
+# Average power of the macro and its logic while every bit toggles
+# The window holds eight whole periods of the 0, 1023 pattern. The logic's power is read from
+# logic_power.log, which flow/logic_power.tcl writes from the routed netlist.
 proc figures::power {folder} {
     lassign [figures::load $folder power] table times
     lassign [figures::rails $table $times 0.4e-6 1.2e-6] current12 current33
+    set logic [figures::logic_power [file join $folder logic_power.log]]
     if {![info exists ::env(SIGNOFF_VDDH)]} {
         error "figures: SIGNOFF_VDDH is not set"
     }
-    set power [expr {[figures::supply] * $current12 + $::env(SIGNOFF_VDDH) * $current33}]
+    set power [expr {[figures::supply] * $current12 + $::env(SIGNOFF_VDDH) * $current33 + $logic}]
     measure::report active_mw [expr {1e3 * $power}]
     measure::report supply12_ua [expr {1e6 * $current12}]
     measure::report supply33_ua [expr {1e6 * $current33}]
+    measure::report logic_uw [expr {1e6 * $logic}]
+}
+
+# Logic power in watts from the report of flow/logic_power.tcl
+proc figures::logic_power {path} {
+    if {![file readable $path]} {
+        error "figures: no logic power report $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found [regexp -all -line -inline {^logic_power_w = (.*)$} $text]
+    if {[llength $found] != 2} {
+        error "figures: $path holds [expr {[llength $found] / 2}] logic_power_w lines, expected 1"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value] || $value <= 0.0} {
+        error "figures: logic power '$value' in $path is not a positive number"
+    }
+    return $value
 }
 
 # Output noise estimate with the reset kT/C of the top plate

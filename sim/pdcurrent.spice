@@ -2,7 +2,7 @@ SULCA power-down current bench
 
 .include sim/include/bench.spice
 .include sim/include/clock.spice
-.include build/logic/sulca_logic_cells.spice
+.include build/logic/sulca_logic_routed.spice
 .include spice/sulca.spice
 
 vsupply12 vdd12_source 0 {vdd}
@@ -29,10 +29,10 @@ rcode7 code_source code7 200
 rcode8 code_source code8 200
 rcode9 code_source code9 200
 
-* logic as kit cells, then the macro
+* routed logic with its clock tree and fill cells, then the macro
 xlogic vdd12 0 clk rst_n pd line_sync code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
-+ mid0 mid1 mid2 lsb0 lsb1 lsb2 arst aen ready sulca_logic_cells
++ mid0 mid1 mid2 lsb0 lsb1 lsb2 arst aen ready sulca_logic_routed
 xdac vdd12 vdd33 0 vrefin out aen arst
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14

@@ -1,5 +1,6 @@
 SULCA active power bench
-* The macro is driven at its decoded pins from the operating point, so the logic cells' own power is not in this figure.
+* The macro is driven at its decoded pins from the operating point. The logic's own power is
+* added by the post script from the routed netlist (flow/logic_power.tcl).
 
 .include sim/include/bench.spice
 .include sim/include/drive.spice

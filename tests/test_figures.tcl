@@ -161,16 +161,43 @@ test settle_measures_from_the_vector_edge {
     near [dict get $result mid_up_ns] [expr {3.0 * log(1024.0)}] 0.2
 }
 
-# Power: constant rail currents
-test power_weights_each_rail_by_its_supply {
-    set folder [scratch power]
+# Power: constant rail currents and a logic report
+proc power_table {folder} {
     set rows {}
     for {set step 0} {$step <= 135} {incr step} {
         lappend rows [list [expr {$step * 10e-9}] -1e-3 -0.5e-3]
     }
     write_table [file join $folder power.dat] {time i(vsupply12) i(vsupply33)} $rows
+}
+proc logic_report {folder text} {
+    set channel [open [file join $folder logic_power.log] w]
+    puts $channel $text
+    close $channel
+}
+test power_weights_each_rail_by_its_supply {
+    set folder [scratch power]
+    power_table $folder
+    logic_report $folder "Total 1.0e-5\nlogic_power_w = 2.5e-5"
     set result [figures power $folder]
-    near [dict get $result active_mw] [expr {1.2 + 1.65}] 0.001
+    near [dict get $result active_mw] [expr {1.2 + 1.65 + 0.025}] 0.0001
+    near [dict get $result logic_uw] 25.0 0.001
+}
+test power_fails_without_a_logic_report {
+    set folder [scratch power]
+    power_table $folder
+    fails {figures power $folder} "no logic power report"
+}
+test power_fails_on_a_garbled_logic_report {
+    set folder [scratch power]
+    power_table $folder
+    logic_report $folder "logic_power_w = 2.5e-5x"
+    fails {figures power $folder} "not a positive number"
+}
+test power_fails_on_two_logic_figures {
+    set folder [scratch power]
+    power_table $folder
+    logic_report $folder "logic_power_w = 2.5e-5\nlogic_power_w = 3.5e-5"
+    fails {figures power $folder} "expected 1"
 }
 
 # Drift: a known ramp and known switch currents
