@@ -1,0 +1,154 @@
+# SULCA datasheet
+
+SULCA is a 10-bit, 20 MS/s digital-to-analog converter hard macro for the IHP SG13G2 image-sensor readout chip. It drives the column test-injection and black-level line, a 2 pF on-chip load, from 200 mV to 800 mV. You can put it to sleep between frames with pd and wake it with a defined delay, and it resets its own top plate in every line blanking when you raise line_sync. It has no trim.
+
+The converter is a split-segmented charge divider of cap_cmim units. Fifteen thermometer units of 64 LSB sit on the top plate (vtop). Two 3-bit binary segments hang below it, on va1 and va2, each behind an attenuation capacitor of about 8 Cu/7 that is sized against the extracted node capacitance, so a unit on each lower node weighs 1/8 of a unit on the node above. Every bottom plate is switched to VREF or to ground, so the switching charge returns to a supply and never to the output. A two-stage Miller output buffer with a class-AB output stage copies vtop onto the load.
+
+## Block diagram
+
+```
+  vrefin ──► refbuf (two-stage Miller, 3.3 V) ──► VREF, 40 pF on chip
+                 │                                  │
+                 └─► rppd string, tap 13/40 ──► VBOT │
+                                                │   ▼
+  clk, code[9:0] ──► logic ──► therm[14:0], mid[2:0], lsb[2:0] ──► switches ──► capacitor array ──► vtop
+  pd, rst_n,          │                                            (1.2 V, filtered rail)   │
+  line_sync           ├─► arst ──► reset switches (vtop, va1, va2 to VBOT) ◄────────────────┘
+                      └─► aen  ──► bias, enable level shifter (3.3 V)                        │
+                                                                                             ▼
+                                                          outbuf (two-stage Miller, class AB) ──► out, 2 pF
+```
+
+The leaf schematics are drawn in xschem and the core (array, switches and reset cell) is drawn in Magic. Their pictures are at the end of this datasheet.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd12 | supply | 1.08 to 1.32 V | logic and switch drivers |
+| vdd33 | supply | 3.0 to 3.6 V | bias, buffers, reset gate drive |
+| vss | ground | 0 V | |
+| vrefin | input | 0.6194 V | reference, from a source of 1 kOhm or less, decoupled at the pin |
+| out | output | 0.2 to 0.8 V | into 2 pF, pulled to vss in power-down |
+| clk | input | vdd12 | 20 MHz sample clock, may keep running in power-down |
+| code[9:0] | input | vdd12 | sampled on the rising edge of clk |
+| line_sync | input | vdd12 | high during line blanking, synchronised inside |
+| pd | input | vdd12 | high puts the macro to sleep, asynchronously |
+| rst_n | input | vdd12 | asynchronous logic reset, active low |
+| ready | output | vdd12 | high while out follows code |
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| vdd12 | 1.08 to 1.32 V |
+| vdd33 | 3.0 to 3.6 V |
+| Junction temperature | -40 to 85 C |
+| Sample rate | 20 MS/s (clk 20 MHz) |
+| Load on out | 2 pF |
+| vrefin | 0.6194 V from 1 kOhm, decoupled at the pin |
+
+Every figure below is held at five corners: typical (tt, 1.2 V and 3.3 V, 25 C), slow_cold (ss, 1.08 V and 3.0 V, -40 C), slow_hot (ss, 1.08 V and 3.0 V, 85 C), fast_hot (ff, 1.32 V and 3.6 V, 85 C) and split_cold (slow NMOS and fast PMOS, 1.08 V and 3.6 V, -40 C, for the enable level shifter). Resistor, capacitor and bipolar corners follow the MOS corner. Mismatch runs use fixed seeds at typical.
+
+## Electrical characteristics
+
+Every figure below comes from one CI run (`.ci/run` on a clean clone of commit 695ddcf, eight cores, `signoff run signoff/sulca.toml`). The label says what was simulated. "Extracted core" means that the core (array, switches and reset cell) is the extracted layout, capacitance only, and the bias, buffers and any logic are their schematics or kit cells. The typical value is left empty where the row is judged at one corner only or over mismatch samples, which run at typical. The logic testbench, the reset test and the flow have no process corner.
+
+| Parameter | Condition | Limit | Typical | Worst (corner) | Label, bench |
+|---|---|---|---|---|---|
+| Line error of the function sequence | 32 codes after wake-up and line reset, against the endpoint line | 1 LSB max | | 0.065 LSB (typical) | extracted core, function |
+| Level error, untrimmed | 32 codes, against 200 mV + code x 600 mV / 1024 | 12 mV max | 1.01 mV | 4.36 mV (fast_hot) | extracted core, function |
+| Line error at every corner (project row) | as function_typical | 0.5 LSB max | 0.065 LSB | 0.145 LSB (fast_hot) | extracted core, function |
+| Settling time | full-scale step both ways, to 0.5 LSB, 2 pF | 40 ns max | 29.4 ns | 37.7 ns (slow_hot) | extracted core, settle |
+| DNL at the major carries | 30 mismatch samples | 0.5 LSB max | | 0.360 LSB (typical sample 29) | extracted core, dnl |
+| Carry error without mismatch (project row) | every corner | 0.15 LSB max | 0.016 LSB | 0.113 LSB (fast_hot) | extracted core, dnl |
+| SFDR | -1 dBFS at 1.001 MHz, 4096 samples, 10 mismatch samples | 62 dBc min | | 72.9 dBc (typical sample 7) | model, sfdr |
+| SFDR, stretch | as sfdr | 68 dBc min | | 72.9 dBc (typical sample 7) | model, sfdr |
+| Model against transistors | settled levels of the function sequence | 0.3 LSB max | 0.077 LSB | 0.105 LSB (fast_hot) | model and extracted core, agree |
+| Output spur from the 1.2 V rail | 20 mV peak at 5 MHz on vdd12 | 0.29 mV max | 0.0012 mV | 0.0016 mV (slow_cold) | extracted core, spur12 |
+| Output spur from the 1.2 V rail, stretch | as spur_1v2 | 0.15 mV max | 0.0012 mV | 0.0016 mV (slow_cold) | extracted core, spur12 |
+| Output spur from the 3.3 V rail | 20 mV peak at 1 MHz on vdd33 | 1.5 mV max | 0.150 mV | 0.184 mV (slow_hot) | extracted core, spur33 |
+| Error 5 us after pd falls | code 1023, against the level after a later line reset | 0.5 LSB max | 0.0013 LSB | 0.0042 LSB (slow_cold) | extracted core, wakeup |
+| Drift after a line reset | code 1023, over 10 us, fast_hot only | 0.5 LSB max | | 0.00008 LSB (fast_hot) | extracted core, drift |
+| Active power | both rails and the logic, every bit toggling at 20 MS/s, typical only | 4 mW max | | 3.181 mW (typical) | extracted core; logic from OpenSTA on the routed netlist, power |
+| Power-down current | both rails, clk at 20 MHz and the code bus toggling, fast_hot only | 2 uA max | | 1.599 uA (fast_hot) | extracted core; routed logic as kit cells, pdcurrent |
+| Power-down current against the review's budget (project row) | as pd_current | 1.0 uA max | | 1.599 uA (fast_hot) | extracted core; routed logic as kit cells, pdcurrent |
+| Output noise, estimate | 1 kHz to 10 MHz from .noise, plus reset kT/C | 200 uVrms max | 87.8 uVrms | 99.5 uVrms (slow_hot) | extracted core, estimate, noise |
+| Reference buffer phase margin | on its real load | 60 deg min | 68.9 deg | 66.4 deg (fast_hot) | extracted core, stability |
+| Output buffer phase margin | into 2 pF | 60 deg min | 68.4 deg | 65.0 deg (fast_hot) | schematic, stability |
+| Output buffer loop gain at 0.2 V (project row) | 1 kHz, 2 pF | 70 dB min | 84.4 dB | 73.8 dB (fast_hot) | schematic, stability |
+| Output buffer loop gain at 0.8 V (project row) | 1 kHz, 2 pF | 70 dB min | 92.5 dB | 86.7 dB (fast_hot) | schematic, stability |
+| Bias start-up | to 5 % of final, supply ramp and pd release | 1 us max | 0.18 us | 0.20 us (slow_hot) | schematic, startup |
+| Logic testbench failures | asynchronous pd, rst_n and line_sync, through the model | 0 | | 0 (no corner) | logic RTL with the model, logic |
+| Unknown outputs after reset | from rst_n and from pd, both orders | 0 | | 0 (no corner) | logic RTL and synthesised netlist, reset |
+| Routing violations | stock OpenROAD flow, fill cells only | 0 | | 0 (no corner) | routed logic, flow |
+| Setup slack | slow and fast Liberty corners, 5 % derate, 20 MHz | 0 ns min | | 14.41 ns (worst of slow and fast) | routed logic, flow |
+| Hold slack | slow and fast Liberty corners, 5 % derate, 20 MHz | 0 ns min | | 0.114 ns (worst of slow and fast) | routed logic, flow |
+
+Three rows are the project's own, beside the specification's: the line error at every corner, the carry error without mismatch and the output buffer's loop gain at both ends of the range. The power-down current meets the specification's 2 uA but not the 1.0 uA budget of the design review, which stays open in `signoff/pending`. The logic's share of the active power (11.9 uW) is OpenSTA's estimate at the kit's typical Liberty corner on the routed netlist with its SPEF, because a transistor run of the routed logic through its wake-up could not be completed (`doc/failures/power_routed_logic.md`). The macro's share is a transistor run.
+
+## Timing
+
+The macro takes a code on every rising edge of clk. The input register captures it, the decoder forms the thermometer segment, and the array register switches every bottom plate on the next edge, so out starts to move two clock cycles after the edge that sampled the code and settles within the settling time above.
+
+| Event | Response |
+|---|---|
+| pd rises (asynchronous) | the logic enters SLEEP at once: aen falls, arst closes, the array takes code 0, ready falls, and the clock into the flops is held high |
+| pd falls | the release passes a two-flop synchroniser, aen rises, and the array stays in reset for 80 cycles (4.0 us) while VREF settles |
+| end of the 80 cycles | arst opens, and one cycle later the array takes the code and ready rises |
+| line_sync rises in RUN | after its two-flop synchroniser the array takes code 0 and ready falls, and one cycle later arst closes |
+| line_sync falls | arst opens on the next edge after the synchroniser, and the code returns one cycle after that with ready |
+| line_sync during the 80 wake-up cycles | ignored |
+| rst_n low (asynchronous) | same as pd high |
+
+Keep line_sync high for at least four clock cycles. The reset is closed for one cycle less than the synchronised pulse, and the top plate and both attenuation nodes are returned to VBOT in that time. Reset and a non-zero code are never applied together, so the reset switches never carry array charge. The output is valid 5 us after pd falls, which includes the synchroniser, the bias start-up, the 80-cycle reset and the first settling.
+
+## Choosing VREFIN and decoupling it
+
+The output is VBOT plus g x VREF x code / 1024, where g is the attenuation of the array by its top-plate parasitics and the output buffer's input (0.9688 from the extracted core at typical). The reference buffer copies vrefin onto VREF, and the rppd string taps VBOT at 13/40 of VREF. For the 200 mV to 800 mV span, set vrefin to 0.600 V / g = 0.6194 V. The tap puts VBOT 1.3 mV above g/3 x VREF, which cancels the charge that the reset switches inject into vtop when they open, so code 0 lands at 200 mV.
+
+Because there is no trim, an error in vrefin moves both ends of the span: 1 mV on vrefin moves code 0 by 0.33 mV and code 1023 by 1.29 mV. Feed vrefin from a source of 1 kOhm or less and decouple it at the pin (the testbenches place 82 um x 82 um of cap_cmim, about 10 pF, there). VREF itself is decoupled on chip by 40 pF, which holds the dip of a mid-scale step near 8 mV and lets the reference buffer recover within the settling time. Do not load VREF or VBOT outside the macro.
+
+## Typical curves
+
+The curves are generated by `make plots` (gnuplot, `sim/plots/plots.tcl`) and committed with that generator. The step, wake-up, noise and spectrum curves come from the tables of the same CI run of commit 695ddcf, the rail rejection from the AC run that `make plots` makes itself, and the INL and DNL from a `make model-linearity` run of 30 samples made during development. The leaf schematics are printed from xschem by the same target, and the layout picture by `make layout-png`.
+
+![Full-scale step](plots/step.png)
+
+The full-scale step from code 0 to 1023 and back, at typical and at slow_hot, the slowest corner (settle bench, extracted core). The second picture shows the rising step's distance from its final level in LSB, against the 0.5 LSB band.
+
+![Settling tail](plots/step_tail.png)
+
+![Static INL and DNL](plots/inl_dnl.png)
+
+Static INL and DNL of every code from the model with the extracted mismatch of the worst of 30 samples (`make model-linearity`, model). The steps of the INL sit at the major carries, where one thermometer unit takes over from the binary segments.
+
+![SFDR spectrum](plots/sfdr_spectrum.png)
+
+The spectrum of the worst of the ten mismatch samples of the sfdr bench, a -1 dBFS tone at 1.001 MHz in 4096 samples at 20 MS/s (model).
+
+![Rail rejection](plots/psrr.png)
+
+Ripple at the output for each volt of ripple on a rail, at code 512 and typical, from an AC run of the whole macro with the top plate held for the operating point (`sim/plots/psrr.spice`, extracted core). This is the continuous-time path only. The locked spur rows come from transient runs with the clock running, which agree with it at 5 MHz on vdd12 and at 1 MHz on vdd33 to within 2 dB.
+
+![Wake-up](plots/wakeup.png)
+
+Wake-up at code 1023 from power-down (wakeup bench, extracted core). The reset opens at the end of the 80-cycle wake-up, and a line reset follows later in the run.
+
+![Noise density](plots/noise.png)
+
+Output noise density of the chain at code 512 (.noise, extracted core). The reset kT/C of the top plate comes on top of it in the noise row.
+
+## Schematics and layout
+
+| Block | Picture |
+|---|---|
+| Bias with start-up and enable level shifter | ![bias](schematics/bias.png) |
+| Reference buffer with the VBOT string | ![refbuf](schematics/refbuf.png) |
+| Output buffer | ![outbuf](schematics/outbuf.png) |
+| Bottom-plate switch and its driver | ![core_switch](schematics/core_switch.png) |
+| Reset switches with their level shifter | ![core_reset](schematics/core_reset.png) |
+
+![Core layout](core_layout.png)
+
+The core is 192.7 um x 111.85 um. Its floorplan, the extracted capacitances and the sizing of the attenuation capacitors are in `doc/core_layout.md`.
