@@ -42,7 +42,8 @@ whose run is not built yet says so and stands in ``signoff/pending``.
        tunnelling, and a synthesised netlist in the bench never contains them.
      - serious
      - Fill cells only (fill_1, fill_2, fill_4).
-     - Not built yet: the flow and the routed netlist in ``pdcurrent`` are pending
+     - ``pdcurrent`` bench on the routed netlist with its clock tree and fill cells; the
+       ``flow`` bench prints the count of decap cells (0)
    * - 5
      - The corners paired 1.08 V only with 3.0 V. At 1.08 V with 3.6 V, slow NMOS and
        fast PMOS, the enable level shifter's NMOS may fail to overpower its PMOS, so the
@@ -91,8 +92,9 @@ whose run is not built yet says so and stands in ``signoff/pending``.
      - line_sync passes a two-flop synchroniser before any sequencer logic. LINE now
        follows line_sync by two more cycles at both edges, and the shortest pulse stays
        four cycles.
-     - ``function`` and ``wakeup`` run the line reset through the synchroniser; the logic
-       bench with asynchronous line_sync is pending
+     - ``function`` and ``wakeup`` run the line reset through the synchroniser; the
+       ``logic`` bench drives line_sync asynchronously, edges inside the setup window
+       included, and the planted fault ``line_sync_bypass`` (one synchroniser flop) fails it
 
 Review of the first landing
 ---------------------------
