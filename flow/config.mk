@@ -20,6 +20,9 @@ export HOLD_SLACK_MARGIN = 0.1
 # vdd12 while the macro sleeps, and the macro's own pins sit next to the logic.
 export DONT_BUFFER_PORTS = 1
 
+# Keep hold delay off the code pin nets
+export PRE_FLOORPLAN_TCL = $(SULCA_ROOT)/flow/code_nets.tcl
+
 # floorplan
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
