@@ -71,6 +71,22 @@ if {[catch {
     set slacks [reports::corner_slacks [file join $reports_dir 6_corner_slack.rpt]]
     set setup [reports::worst_slack $slacks setup {slow fast}]
     set hold [reports::worst_slack $slacks hold {slow fast}]
+
+    # pin timing of the datasheet, with code held against clk at the pin
+    set code [reports::corner_slacks [file join $reports_dir 6_code_slack.rpt]]
+    set ready [reports::port_delays [file join $reports_dir 6_ready_delay.rpt] ready]
+    set latency [reports::clock_latencies [file join $reports_dir 6_clock_latency.rpt]]
+    set pins {}
+    foreach corner {slow fast} {
+        foreach check {setup hold} {
+            lappend pins code_${check}_${corner}_ns [reports::worst_slack $code $check [list $corner]]
+        }
+        foreach bound {min max} {
+            lappend pins ready_delay_${bound}_${corner}_ns [dict get $ready [list $corner $bound]]
+            lappend pins clock_latency_${bound}_${corner}_ns [dict get $latency [list $corner $bound]]
+        }
+    }
+
     set def [file join $results 6_final.def]
     set decaps [reports::count_cells $def sg13g2_decap_*]
     set fills [reports::count_cells $def sg13g2_fill_*]
@@ -91,6 +107,9 @@ foreach corner {slow fast} {
     foreach check {setup hold} {
         puts "${check}_${corner}_ns = [dict get $slacks [list $corner $check]]"
     }
+}
+foreach {name value} $pins {
+    puts "$name = $value"
 }
 
 # Hand the routed netlist on once every figure is read

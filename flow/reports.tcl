@@ -106,3 +106,95 @@ proc reports::count_cells {path pattern} {
     }
     return $count
 }
+
+# Longest and shortest delay from the clock to one output at each corner
+# Each heading "corner NAME max|min" is followed by OpenSTA's endpoint table, whose
+# row for the port gives the required delay, the actual delay and the slack.
+proc reports::port_delays {path port} {
+    set delays [dict create]
+    set key {}
+    foreach line [split [reports::load $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^corner (\S+) (max|min)$} $line -> corner delay]} {
+            set key [list $corner $delay]
+            if {[dict exists $delays $key]} {
+                error "reports: $corner $delay appears twice in $path"
+            }
+            dict set delays $key {}
+            continue
+        }
+        if {![string match "$port (output)*" $line]} {
+            continue
+        }
+        if {$key eq {}} {
+            error "reports: row of $port before any corner heading in $path"
+        }
+        if {[dict get $delays $key] ne {}} {
+            error "reports: two rows of $port under [join $key] in $path"
+        }
+        set actual [lindex $line 3]
+        if {[llength $line] < 5 || ![string is double -strict $actual]} {
+            error "reports: delay '$actual' of $port in $path is not a number"
+        }
+        dict set delays $key $actual
+    }
+
+    dict for {key value} $delays {
+        if {$value eq {}} {
+            error "reports: no row of $port under [join $key] in $path"
+        }
+    }
+    return $delays
+}
+
+# Shortest and longest clock latency to the flops at each corner
+# Each heading "corner NAME" is followed by report_clock_latency, and the total
+# latency line of its rise -> rise table holds the minimum and the maximum.
+proc reports::clock_latencies {path} {
+    set latencies [dict create]
+    set corners {}
+    set corner {}
+    set edge {}
+    foreach line [split [reports::load $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^corner (\S+)$} $line -> corner]} {
+            if {$corner in $corners} {
+                error "reports: corner $corner appears twice in $path"
+            }
+            lappend corners $corner
+            set edge {}
+            continue
+        }
+        if {[regexp {^(rise|fall) -> (rise|fall)$} $line -> from to]} {
+            set edge "$from $to"
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+latency$} $line -> low high]} {
+            continue
+        }
+        if {$corner eq {}} {
+            error "reports: latency before any corner heading in $path"
+        }
+        if {$edge ne "rise rise"} {
+            continue
+        }
+        if {![string is double -strict $low] || ![string is double -strict $high]} {
+            error "reports: latency '$low $high' in $path is not a pair of numbers"
+        }
+        if {[dict exists $latencies [list $corner min]]} {
+            error "reports: two rise latencies under corner $corner in $path"
+        }
+        dict set latencies [list $corner min] $low
+        dict set latencies [list $corner max] $high
+    }
+
+    if {[llength $corners] == 0} {
+        error "reports: no corner heading in $path"
+    }
+    foreach corner $corners {
+        if {![dict exists $latencies [list $corner min]]} {
+            error "reports: no rise latency under corner $corner in $path"
+        }
+    }
+    return $latencies
+}

@@ -78,6 +78,69 @@ test "slack: a missing report fails" {
     fails {reports::corner_slacks [case flow_slack_missing.rpt]} "no report"
 }
 
+# Slack of the code pins
+test "code: setup and hold of code at each corner" {
+    set slacks [reports::corner_slacks [case flow_code_slack.rpt]]
+    near [reports::worst_slack $slacks setup slow] 18.652 1e-9
+    near [reports::worst_slack $slacks hold slow] 0.8112 1e-9
+    near [reports::worst_slack $slacks setup fast] 19.4288 1e-9
+    near [reports::worst_slack $slacks hold fast] 0.3623 1e-9
+}
+
+# Delay from clk to ready
+test "ready: actual delay of each corner and bound" {
+    set delays [reports::port_delays [case flow_ready_delay.rpt] ready]
+    near [dict get $delays {slow max}] 1.5687 1e-9
+    near [dict get $delays {slow min}] 1.3192 1e-9
+    near [dict get $delays {fast max}] 0.6351 1e-9
+    near [dict get $delays {fast min}] 0.5354 1e-9
+}
+
+test "ready: a port without a row fails" {
+    fails {reports::port_delays [case flow_ready_delay.rpt] aen} "no row of aen under slow max"
+}
+
+test "ready: a section without a path fails" {
+    fails {reports::port_delays [case flow_ready_delay_no_path.rpt] ready} "no row of ready under fast min"
+}
+
+test "ready: two rows under one heading fail" {
+    fails {reports::port_delays [case flow_ready_delay_twice.rpt] ready} "two rows of ready under slow max"
+}
+
+test "ready: a garbled delay fails" {
+    fails {reports::port_delays [case flow_ready_delay_garbled.rpt] ready} "not a number"
+}
+
+test "ready: a missing report fails" {
+    fails {reports::port_delays [case flow_ready_delay_missing.rpt] ready} "no report"
+}
+
+# Clock insertion delay
+test "latency: rise table of each corner, whichever table comes first" {
+    set latencies [reports::clock_latencies [case flow_clock_latency.rpt]]
+    near [dict get $latencies {slow min}] 0.8571 1e-9
+    near [dict get $latencies {slow max}] 1.0509 1e-9
+    near [dict get $latencies {fast min}] 0.3457 1e-9
+    near [dict get $latencies {fast max}] 0.4371 1e-9
+}
+
+test "latency: a corner without a rise table fails" {
+    fails {reports::clock_latencies [case flow_clock_latency_no_rise.rpt]} "no rise latency under corner fast"
+}
+
+test "latency: a report without a corner heading fails" {
+    fails {reports::clock_latencies [case flow_route.log]} "no corner heading"
+}
+
+test "latency: a garbled latency fails" {
+    fails {reports::clock_latencies [case flow_clock_latency_garbled.rpt]} "not a pair of numbers"
+}
+
+test "latency: a missing report fails" {
+    fails {reports::clock_latencies [case flow_clock_latency_missing.rpt]} "no report"
+}
+
 # Cells of the routed design
 test "cells: decap, fill and clock gate counts" {
     near [reports::count_cells [case flow_final.def] sg13g2_decap_*] 2 0
