@@ -1,5 +1,6 @@
 # SULCA spectrum measurements
 package require Tcl 8.6
+package require math::fourier
 
 namespace eval spectrum {
     namespace export *
@@ -38,6 +39,7 @@ proc spectrum::read_record {path} {
 }
 
 # Complex FFT of a power-of-two record, as lists of real and imaginary parts
+# tcllib takes any length and falls back to a slow DFT, so the length is checked here.
 proc spectrum::fft {real imaginary} {
     set count [llength $real]
     if {$count < 2 || ($count & ($count - 1)) != 0} {
@@ -47,44 +49,17 @@ proc spectrum::fft {real imaginary} {
         error "spectrum: FFT parts differ in length"
     }
 
-    # reorder by bit reversal
-    set bits 0
-    while {(1 << $bits) < $count} { incr bits }
-    set re [lrepeat $count 0.0]
-    set im [lrepeat $count 0.0]
-    for {set index 0} {$index < $count} {incr index} {
-        set reversed 0
-        set value $index
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set reversed [expr {($reversed << 1) | ($value & 1)}]
-            set value [expr {$value >> 1}]
-        }
-        lset re $reversed [lindex $real $index]
-        lset im $reversed [lindex $imaginary $index]
+    # pair the parts for tcllib and split its bins again
+    set data {}
+    foreach re $real im $imaginary {
+        lappend data [list $re $im]
     }
-
-    # combine butterflies stage by stage
-    set pi [expr {acos(-1.0)}]
-    for {set size 2} {$size <= $count} {set size [expr {2 * $size}]} {
-        set half [expr {$size / 2}]
-        set step [expr {-2.0 * $pi / $size}]
-        for {set offset 0} {$offset < $half} {incr offset} {
-            set wr [expr {cos($step * $offset)}]
-            set wi [expr {sin($step * $offset)}]
-            for {set start $offset} {$start < $count} {incr start $size} {
-                set partner [expr {$start + $half}]
-                set pr [lindex $re $partner]
-                set pim [lindex $im $partner]
-                set tr [expr {$wr * $pr - $wi * $pim}]
-                set ti [expr {$wr * $pim + $wi * $pr}]
-                set ur [lindex $re $start]
-                set ui [lindex $im $start]
-                lset re $start [expr {$ur + $tr}]
-                lset im $start [expr {$ui + $ti}]
-                lset re $partner [expr {$ur - $tr}]
-                lset im $partner [expr {$ui - $ti}]
-            }
-        }
+    set re {}
+    set im {}
+    foreach bin [math::fourier::dft $data] {
+        lassign $bin bin_re bin_im
+        lappend re $bin_re
+        lappend im $bin_im
     }
     return [list $re $im]
 }
