@@ -91,6 +91,21 @@ Three rows are the project's own, beside the specification's: the line error at 
 
 The macro takes a code on every rising edge of clk. The input register captures it, the decoder forms the thermometer segment, and the array register switches every bottom plate on the next edge, so out starts to move two clock cycles after the edge that sampled the code and settles within the settling time above.
 
+The pin timing below comes from the flow bench (`signoff sim signoff/sulca.toml flow`, commit 9bdf6f2, routed logic with the flow's extracted parasitics), timed by OpenSTA at the kit's slow Liberty corner (1.08 V, 125 C) and fast Liberty corner (1.32 V, -40 C) with a 5 % early and late derate. Times count from the rising edge of clk at the pin. The inputs are driven by an sg13g2_buf_4 and ready is loaded by 20 fF. The slow and fast columns give what the macro itself needs or does, and the second column what your chip must give.
+
+| Parameter | Required of the chip | Slow | Fast |
+|---|---|---|---|
+| Setup of code[9:0] to the rising edge of clk | code valid within 30 ns after the previous rising edge | -0.70 ns | -0.28 ns |
+| Hold of code[9:0] after the rising edge of clk | 1.5 ns min | 0.96 ns | 0.38 ns |
+| clk to ready | | 1.35 to 1.54 ns | 0.55 to 0.62 ns |
+| Clock insertion delay, clk to the flops | | 0.89 to 1.05 ns | 0.36 to 0.43 ns |
+| pd high or rst_n low | 5 ns min | 1.9 ns | 0.8 ns |
+| line_sync high | 4 clock cycles (200 ns) min | | |
+
+The setup and hold of code follow from the flow's slack on the paths from the code pins, against the input delays of the constraints (30 ns max, 1.5 ns min). The setup time is 20 ns less the setup slack, and the hold time is 1.5 ns less the hold slack. The setup time is negative because clk reaches the input flops about 1 ns late, through the clock gate and its tree, and the same delay sets the hold time. The macro adds no hold delay of its own, because a delay cell on the code bus would switch with it while the macro sleeps. A flop of your chip that launches code on the same rising edge therefore needs added delay, so that code changes no earlier than 1.5 ns after clk at the pin at your fastest corner.
+
+pd and rst_n are asynchronous and line_sync passes a two-flop synchroniser, so none of the three has a setup or hold time to clk. The pulse of pd or rst_n must reach every flop's reset for the kit's minimum reset pulse of the sg13g2_dfrbpq_1 (0.60 ns at slow and 0.27 ns at fast, at the largest slew of the routed reset net, 0.33 ns and 0.14 ns). The reset net's delay from the pin to the flops spreads by 1.29 ns at slow and 0.51 ns at fast, so the pulse at the pin must be 1.9 ns and 0.8 ns long. These two figures come from one OpenSTA reading of the same routed netlist with pd and rst_n timed from the pin, which the flow bench does not repeat, so the requirement of 5 ns leaves margin for a later routing.
+
 | Event | Response |
 |---|---|
 | pd rises (asynchronous) | the logic enters SLEEP at once: aen falls, arst closes, the array takes code 0, ready falls, and the clock into the flops is held high |
@@ -101,7 +116,7 @@ The macro takes a code on every rising edge of clk. The input register captures 
 | line_sync during the 80 wake-up cycles | ignored |
 | rst_n low (asynchronous) | same as pd high |
 
-Keep line_sync high for at least four clock cycles. The reset is closed for one cycle less than the synchronised pulse, and the top plate and both attenuation nodes are returned to VBOT in that time. Reset and a non-zero code are never applied together, so the reset switches never carry array charge. The output is valid 5 us after pd falls, which includes the synchroniser, the bias start-up, the 80-cycle reset and the first settling.
+The reset is closed for one cycle less than the synchronised line_sync pulse, and the top plate and both attenuation nodes are returned to VBOT in that time. Reset and a non-zero code are never applied together, so the reset switches never carry array charge. The output is valid 5 us after pd falls, which includes the synchroniser, the bias start-up, the 80-cycle reset and the first settling.
 
 ## Choosing VREFIN and decoupling it
 
