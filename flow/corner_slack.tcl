@@ -3,19 +3,20 @@
 # setup and hold paths are reported here under their own heading, together with
 # the pin timing of the datasheet.
 
-# Start one report with a heading, then append a report command's output
+# Start an empty report
 proc new_report {name} {
     set path [file join $::env(REPORTS_DIR) $name]
     close [open $path w]
     return $path
 }
 
+# Append a heading and the output of a report command
 proc add_section {path heading script} {
     set channel [open $path a]
     puts $channel $heading
     close $channel
     sta::redirect_file_append_begin $path
-    set status [catch {uplevel 1 $script} message options]
+    catch {uplevel 1 $script} message options
     sta::redirect_file_end
     return -options $options $message
 }
