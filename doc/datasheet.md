@@ -91,7 +91,7 @@ Three rows are the project's own, beside the specification's: the line error at 
 
 The macro takes a code on every rising edge of clk. The input register captures it, the decoder forms the thermometer segment, and the array register switches every bottom plate on the next edge, so out starts to move two clock cycles after the edge that sampled the code and settles within the settling time above.
 
-The pin timing below comes from the flow bench (`signoff sim signoff/sulca.toml flow`, commit 9bdf6f2, routed logic with the flow's extracted parasitics), timed by OpenSTA at the kit's slow Liberty corner (1.08 V, 125 C) and fast Liberty corner (1.32 V, -40 C) with a 5 % early and late derate. Times count from the rising edge of clk at the pin. The inputs are driven by an sg13g2_buf_4 and ready is loaded by 20 fF. The slow and fast columns give what the macro itself needs or does, and the second column what your chip must give.
+The pin timing below comes from the flow bench (`signoff sim signoff/sulca.toml flow`, commit e324c83, routed logic with the flow's extracted parasitics), timed by OpenSTA at the kit's slow Liberty corner (1.08 V, 125 C) and fast Liberty corner (1.32 V, -40 C) with a 5 % early and late derate. Times count from the rising edge of clk at the pin. The inputs are driven by an sg13g2_buf_4 and ready is loaded by 20 fF. The slow and fast columns give what the macro itself needs or does, and the second column what your chip must give.
 
 | Parameter | Required of the chip | Slow | Fast |
 |---|---|---|---|
