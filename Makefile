@@ -92,7 +92,7 @@ crossings: build
 
 # Logic flow
 FLOW_SOURCES := flow/flow.tcl flow/reports.tcl flow/config.mk flow/constraint.sdc \
-	flow/make_tracks.tcl flow/fastroute.tcl flow/corner_slack.tcl
+	flow/make_tracks.tcl flow/fastroute.tcl flow/corner_slack.tcl flow/code_nets.tcl
 
 flow: build/logic/sulca_logic_routed.spice
 
