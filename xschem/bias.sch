@@ -53,6 +53,8 @@ T {copy of MN1,
 10 uA sink} 3355 485 0 0 0.2 0.2 {}
 T {copy of MN1,
 10 uA sink} 3595 485 0 0 0.2 0.2 {}
+T {narrow and long, holds latch_a
+low with vdd12 off, 6 uA awake} 1015 565 0 0 0.2 0.2 {}
 N 240 160 250 160 {lab=vdd12}
 N 250 160 250 130 {lab=vdd12}
 N 250 130 240 130 {lab=vdd12}
@@ -110,7 +112,13 @@ N 940 160 940 230 {lab=latch_b}
 N 940 230 1160 230 {lab=latch_b}
 N 1120 160 1080 160 {lab=latch_a}
 N 1080 160 1080 250 {lab=latch_a}
-N 1080 250 860 250 {lab=latch_a}
+N 1080 250 1000 250 {lab=latch_a}
+N 1000 250 860 250 {lab=latch_a}
+N 1000 250 1000 490 {lab=latch_a}
+N 1000 520 1010 520 {lab=vss}
+N 1010 520 1010 550 {lab=vss}
+N 1010 550 1000 550 {lab=vss}
+N 1000 550 1000 640 {lab=vss}
 N 860 300 700 300 {lab=latch_a}
 N 240 260 440 260 {lab=aenb}
 N 440 260 440 560 {lab=aenb}
@@ -263,3 +271,5 @@ C {lab_wire.sym} 2220 210 1 1 {name=l12 sig_type=std_logic lab=pb}
 C {lab_wire.sym} 2080 380 1 1 {name=l13 sig_type=std_logic lab=nb}
 C {lab_wire.sym} 2270 520 0 0 {name=l14 sig_type=std_logic lab=ns}
 C {lab_wire.sym} 2800 340 0 0 {name=l15 sig_type=std_logic lab=su}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 520 0 0 {name=ML11 l=14u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 520 0 0 {name=l16 sig_type=std_logic lab=vdd33}

@@ -21,19 +21,21 @@ T {overpowers MP1 with
 1.08 V gate, ss -40 C
 against fast PMOS at 3.6 V} 955 465 0 0 0.2 0.2 {}
 T {buffers the latch, gate load
-of three switches about 3 fF} 1310 165 0 0 0.2 0.2 {}
+of three switches about 3 fF} 1510 165 0 0 0.2 0.2 {}
 T {half of MPO, a slow fall of rg
-returns more charge to vbot} 1310 405 0 0 0.2 0.2 {}
+returns more charge to vbot} 1510 405 0 0 0.2 0.2 {}
 T {thick oxide, 2.7 kOhm at ss -40 C,
 off at Vgs=-0.2 V, minimum
-junctions set explicitly} 1655 232 0 0 0.2 0.2 {}
+junctions set explicitly} 1855 232 0 0 0.2 0.2 {}
 T {same as MR0, its junction
-counts in C(va1)} 1955 232 0 0 0.2 0.2 {}
+counts in C(va1)} 2155 232 0 0 0.2 0.2 {}
 T {same as MR0, its junction
-counts in C(va2)} 2255 232 0 0 0.2 0.2 {}
-N 40 0 1220 0 {lab=vdd33}
+counts in C(va2)} 2455 232 0 0 0.2 0.2 {}
+T {narrow and long, holds lsa low
+with vddf off, 6 uA while awake} 1195 465 0 0 0.2 0.2 {}
+N 40 0 1420 0 {lab=vdd33}
 N 40 80 240 80 {lab=vddf}
-N 40 560 1220 560 {lab=vss}
+N 40 560 1420 560 {lab=vss}
 N 240 180 250 180 {lab=vddf}
 N 250 180 250 150 {lab=vddf}
 N 250 150 240 150 {lab=vddf}
@@ -79,54 +81,60 @@ N 720 240 940 240 {lab=lsa}
 N 240 300 560 300 {lab=arstb}
 N 560 300 560 420 {lab=arstb}
 N 560 420 600 420 {lab=arstb}
-N 1220 180 1230 180 {lab=vdd33}
-N 1230 180 1230 150 {lab=vdd33}
-N 1230 150 1220 150 {lab=vdd33}
-N 1220 150 1220 0 {lab=vdd33}
-N 1220 420 1230 420 {lab=vss}
-N 1230 420 1230 450 {lab=vss}
-N 1230 450 1220 450 {lab=vss}
-N 1220 450 1220 560 {lab=vss}
-N 940 300 1120 300 {lab=lsa}
-N 1180 180 1120 180 {lab=lsa}
-N 1120 180 1120 300 {lab=lsa}
-N 1120 300 1120 420 {lab=lsa}
-N 1120 420 1180 420 {lab=lsa}
-N 1220 210 1220 300 {lab=rg}
-N 1220 300 1220 390 {lab=rg}
-N 1220 300 1540 300 {lab=rg}
-N 1540 120 1540 300 {lab=rg}
-N 1540 300 1540 380 {lab=rg}
-N 1540 380 1600 380 {lab=rg}
-N 1640 350 1640 200 {lab=vtop}
-N 1640 200 1680 200 {lab=vtop}
-N 1640 410 1640 500 {lab=vbot}
-N 1640 380 1650 380 {lab=vss}
-N 1650 380 1650 440 {lab=vss}
-N 1840 120 1840 380 {lab=rg}
-N 1840 380 1900 380 {lab=rg}
-N 1940 350 1940 200 {lab=va1}
-N 1940 200 1980 200 {lab=va1}
-N 1940 410 1940 500 {lab=vbot}
-N 1940 380 1950 380 {lab=vss}
-N 1950 380 1950 440 {lab=vss}
-N 2140 120 2140 380 {lab=rg}
-N 2140 380 2200 380 {lab=rg}
-N 2240 350 2240 200 {lab=va2}
-N 2240 200 2280 200 {lab=va2}
-N 2240 410 2240 500 {lab=vbot}
-N 2240 380 2250 380 {lab=vss}
-N 2250 380 2250 440 {lab=vss}
-N 1540 120 2140 120 {lab=rg}
-N 1640 500 2340 500 {lab=vbot}
+N 1420 180 1430 180 {lab=vdd33}
+N 1430 180 1430 150 {lab=vdd33}
+N 1430 150 1420 150 {lab=vdd33}
+N 1420 150 1420 0 {lab=vdd33}
+N 1420 420 1430 420 {lab=vss}
+N 1430 420 1430 450 {lab=vss}
+N 1430 450 1420 450 {lab=vss}
+N 1420 450 1420 560 {lab=vss}
+N 940 300 1180 300 {lab=lsa}
+N 1180 300 1320 300 {lab=lsa}
+N 1380 180 1320 180 {lab=lsa}
+N 1320 180 1320 300 {lab=lsa}
+N 1320 300 1320 420 {lab=lsa}
+N 1320 420 1380 420 {lab=lsa}
+N 1420 210 1420 300 {lab=rg}
+N 1420 300 1420 390 {lab=rg}
+N 1420 300 1740 300 {lab=rg}
+N 1740 120 1740 300 {lab=rg}
+N 1740 300 1740 380 {lab=rg}
+N 1740 380 1800 380 {lab=rg}
+N 1840 350 1840 200 {lab=vtop}
+N 1840 200 1880 200 {lab=vtop}
+N 1840 410 1840 500 {lab=vbot}
+N 1840 380 1850 380 {lab=vss}
+N 1850 380 1850 440 {lab=vss}
+N 2040 120 2040 380 {lab=rg}
+N 2040 380 2100 380 {lab=rg}
+N 2140 350 2140 200 {lab=va1}
+N 2140 200 2180 200 {lab=va1}
+N 2140 410 2140 500 {lab=vbot}
+N 2140 380 2150 380 {lab=vss}
+N 2150 380 2150 440 {lab=vss}
+N 2340 120 2340 380 {lab=rg}
+N 2340 380 2400 380 {lab=rg}
+N 2440 350 2440 200 {lab=va2}
+N 2440 200 2480 200 {lab=va2}
+N 2440 410 2440 500 {lab=vbot}
+N 2440 380 2450 380 {lab=vss}
+N 2450 380 2450 440 {lab=vss}
+N 1740 120 2340 120 {lab=rg}
+N 1840 500 2540 500 {lab=vbot}
+N 1180 390 1180 300 {lab=lsa}
+N 1180 420 1190 420 {lab=vss}
+N 1190 420 1190 450 {lab=vss}
+N 1190 450 1180 450 {lab=vss}
+N 1180 450 1180 560 {lab=vss}
 C {iopin.sym} 40 80 0 1 {name=p1 lab=vddf}
 C {iopin.sym} 40 0 0 1 {name=p2 lab=vdd33}
 C {iopin.sym} 40 560 0 1 {name=p3 lab=vss}
 C {ipin.sym} 80 300 0 0 {name=p4 lab=arst}
-C {iopin.sym} 2340 500 0 0 {name=p5 lab=vbot}
-C {iopin.sym} 1680 200 0 0 {name=p6 lab=vtop}
-C {iopin.sym} 1980 200 0 0 {name=p7 lab=va1}
-C {iopin.sym} 2280 200 0 0 {name=p8 lab=va2}
+C {iopin.sym} 2540 500 0 0 {name=p5 lab=vbot}
+C {iopin.sym} 1880 200 0 0 {name=p6 lab=vtop}
+C {iopin.sym} 2180 200 0 0 {name=p7 lab=va1}
+C {iopin.sym} 2480 200 0 0 {name=p8 lab=va2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 180 0 0 {name=MPI l=0.18u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 420 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 180 0 1 {name=MP2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -134,15 +142,17 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 920 180 0 0 {name=MP1 l=2u w=0.3u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 420 0 0 {name=MN2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 420 0 0 {name=MN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 420 0 0 {name=l1 sig_type=std_logic lab=arst}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 180 0 0 {name=MPO l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 420 0 0 {name=MNO l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 380 0 0 {name=MR0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1650 440 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 380 0 0 {name=MR1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1950 440 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2220 380 0 0 {name=MR2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 2250 440 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 180 0 0 {name=MPO l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 420 0 0 {name=MNO l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 380 0 0 {name=MR0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1850 440 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 380 0 0 {name=MR1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2150 440 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2420 380 0 0 {name=MR2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2450 440 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 400 300 0 0 {name=l5 sig_type=std_logic lab=arstb}
 C {lab_wire.sym} 640 340 1 1 {name=l6 sig_type=std_logic lab=lsb}
 C {lab_wire.sym} 1040 300 0 0 {name=l7 sig_type=std_logic lab=lsa}
-C {lab_wire.sym} 1400 300 0 0 {name=l8 sig_type=std_logic lab=rg}
+C {lab_wire.sym} 1600 300 0 0 {name=l8 sig_type=std_logic lab=rg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 420 0 0 {name=MN3 l=14u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 420 0 0 {name=l9 sig_type=std_logic lab=vdd33}
