@@ -301,6 +301,7 @@ proc draw_core_switch {} {
 # full width, as in core_switch; vdd33 at y 12.15 runs from x 2.0 to 10.2.
 # Pins (M2 stubs 0.20 wide): arst at x 3.40 from the bottom edge; vtop 3.185,
 # vss 4.185, va1 5.185, vbot 6.185 and va2 7.185 to the top edge.
+# The lsa sink MN3 and its vss rail reach 15.5 um west of the box.
 set reset_width 12.2
 set reset_height 15.5
 set reset_vss_y {0.30 6.35}
@@ -388,6 +389,20 @@ proc draw_core_reset {} {
     }
     core_cells::rect metal1 3.395 13.13 8.895 13.49
     core_cells::rect metal1 3.885 14.28 8.145 14.58
+
+    # Place the lsa sink MN3 west of the box, clear of the vtop, va1 and va2 pins
+    # Its 14 um channel does not fit in the cell. The drain joins the lsa run,
+    # the gate the vdd33 rail, and the source an extension of the r2 rail.
+    set xs -7.8
+    core_cells::device XMN3 sg13_hv_nmos $xs 9.655 w 0.15 l 14 topc 1
+    core_cells::rect metal1 [expr {$xs + 7.09}] 9.57 2.70 9.73
+    core_cells::rect metal1 -1.50 9.875 -1.24 [expr {$rh + 0.2}]
+    core_cells::rect metal1 -1.50 [expr {$rh - 0.2}] 2.0 [expr {$rh + 0.2}]
+    core_cells::rect metal1 [expr {$xs - 7.35}] $r2 [expr {$xs - 7.09}] 9.73
+    set west [expr {$xs - 7.6}]
+    core_cells::rect metal1 $west [expr {$r2 - 0.2}] 0 [expr {$r2 + 0.2}]
+    core_cells::rect psd $west [expr {$r2 - 0.15}] 0 [expr {$r2 + 0.15}]
+    core_cells::rect psc [expr {$west + 0.2}] [expr {$r2 - 0.08}] -0.2 [expr {$r2 + 0.08}]
 
     # Feed the vss shield pin
     core_cells::rect metal1 0.9 14.78 4.4 15.08
