@@ -18,6 +18,13 @@ vline line_sync 0 0
 vtop_level vtop_source 0 0.5
 rtop_level vtop_source vtop 10g
 
+* attenuation nodes held at the reset level the same way
+* With the reset open nothing else sets va1 and va2 at DC, and ngspice would reach the
+* operating point only by its transient fallback. Each 10 GOhm reaches vtop through
+* Catt1 or Catt2 and adds well under 1 uVrms.
+rva1_level vbot xcore.va1 10g
+rva2_level vbot xcore.va2 10g
+
 * current probe of the top plate
 iprobe 0 vtop dc 0 ac 1
 

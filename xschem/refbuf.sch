@@ -7,6 +7,8 @@ V {}
 S {}
 E {}
 T {SULCA reference buffer} 40 -120 0 0 0.5 0.5 {}
+T {minimum, holds nbias
+and MS off} 875 725 0 0 0.2 0.2 {}
 T {minimum, pulls ibias
 to vdd33} 195 205 0 0 0.2 0.2 {}
 T {unit diode for the
@@ -109,6 +111,12 @@ N 1020 560 1020 610 {lab=nbias}
 N 980 640 960 640 {lab=nbias}
 N 960 640 960 560 {lab=nbias}
 N 960 560 1020 560 {lab=nbias}
+N 860 650 860 560 {lab=nbias}
+N 860 560 960 560 {lab=nbias}
+N 860 680 870 680 {lab=vss}
+N 870 680 870 710 {lab=vss}
+N 870 710 860 710 {lab=vss}
+N 860 710 860 800 {lab=vss}
 N 1020 560 1140 560 {lab=nbias}
 N 1140 560 1140 740 {lab=nbias}
 N 1440 160 1450 160 {lab=vdd33}
@@ -262,3 +270,5 @@ C {lab_wire.sym} 1380 540 0 0 {name=l18 sig_type=std_logic lab=diode}
 C {lab_wire.sym} 1640 500 0 0 {name=l19 sig_type=std_logic lab=first}
 C {lab_wire.sym} 1960 240 0 0 {name=l20 sig_type=std_logic lab=gate}
 C {lab_wire.sym} 1880 345 0 0 {name=l21 sig_type=std_logic lab=cz}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 680 0 0 {name=MD5 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 680 0 0 {name=l40 sig_type=std_logic lab=en33b}
