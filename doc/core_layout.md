@@ -15,11 +15,11 @@ The array is a grid of 10 x 6 slots on a 12 um x 14 um pitch. Its outer ring hol
 | 2 | vtop | bt11 bt7 bt3 Catt1 bt1 bt5 bt9 bt13 |
 | 1 | va1 | Catt2 bm2 bm2 bm1 bm0 bm1 bm2 bm2 |
 
-The 29 switch cells (4.0 um pitch) stand in one row south of the array, one per switched unit, with the reset cell at its west end. Every bottom plate reaches its switch by a route of 115.98 um: a Metal3 meander under the unit's own plate makes up the difference. The four switches of bm2, and likewise bm1, bl2 and bl1, are strapped at their outputs. vtop leaves on TopMetal2 at the west side, where the output buffer connects. A vss line runs between the va1 and vtop rows, and no vtop wire crosses a va1 wire. The 52 um x 52 um filter capacitor and its rppd stand east of the array. The cell is 192.7 um x 111.85 um, 21,553 um2 by signoff's LVS figure.
+The 29 switch cells (4.0 um pitch) stand in one row south of the array, one per switched unit, with the reset cell at its west end. The reset cell's lsa sink, a 0.15 um x 14 um hv NMOS that keeps the array reset closed while vdd12 is off, is longer than the cell is wide and lies west of it at the height of the lsa run, clear of the vtop, va1 and va2 wiring. Every bottom plate reaches its switch by a route of 115.98 um: a Metal3 meander under the unit's own plate makes up the difference. The four switches of bm2, and likewise bm1, bl2 and bl1, are strapped at their outputs. vtop leaves on TopMetal2 at the west side, where the output buffer connects. A vss line runs between the va1 and vtop rows, and no vtop wire crosses a va1 wire. The 52 um x 52 um filter capacitor and its rppd stand east of the array. The cell is 192.7 um x 111.85 um, 21,553 um2 by signoff's LVS figure.
 
 ## Extracted node capacitances
 
-These are from `signoff extract signoff/core.toml core` (capacitance only) at typical, with Catt1 9.315 um and Catt2 9.29 um drawn. A unit Cu is 97.28 fF at typical.
+These are from `signoff extract signoff/core.toml core` (capacitance only) at typical on commit c3865cd, with Catt1 9.315 um and Catt2 9.29 um drawn. A unit Cu is 97.28 fF at typical.
 
 | Quantity | Value |
 |---|---|
@@ -30,8 +30,10 @@ These are from `signoff extract signoff/core.toml core` (capacitance only) at ty
 | Cx2, va1 to va2 | 0.758 fF |
 | each thermometer plate to vtop | 0.270 to 0.295 fF |
 | each binary plate to vtop | 0.032 fF or less |
-| total wiring of the core | 907 fF (signoff's pex figure) |
+| total wiring of the core | 911 fF (signoff's pex figure) |
 | array gain g | 0.9688 |
+
+The lsa sink added 4 fF of wiring to the core but none to va1 and va2: their wiring is 15.413 fF and 32.301 fF (14.337 fF and 31.543 fF without Cx), as before it was drawn, and vtop gained 0.002 fF. Catt1, Catt2, VREFIN and the VBOT tap therefore stand.
 
 g comes from the carry bench at typical (extracted core loaded by the output buffer): codes 0 and 1023 gave 200.16 mV and 794.30 mV at vtop with VREF = 0.6139 V, so g = 0.59414 V / (0.6139 V x 1023/1024).
 
@@ -47,3 +49,14 @@ A unit on va_k weighs 1/8 of a unit on the node above when Catt_k + Cx_k = C(va_
 ## Reference for the extracted g
 
 VREFIN is restated as 0.600 V / g = 0.6194 V, and the VBOT tap as 13 of 40 units of the rppd string, so VBOT/VREF = 0.325 and VBOT = 201.3 mV. That is 1.3 mV above (g/3) VREF, which cancels the 1 mV that the reset switches inject into vtop when they open. The function bench at typical then gave 200.08 mV at code 0 and 798.41 mV at code 1023, a level error of 1.01 mV and an endpoint-line error of 0.065 LSB (CI run of commit e687223, extracted core, schematic buffers). At fast_hot the bcs capacitors shrink against the fixed wiring, and code 1023 lands at 795.05 mV.
+
+## Sign-off run
+
+`signoff run signoff/core.toml` on commit ba4c5dc, on this machine, gave SIGNOFF PASS. DRC found no violation, LVS matched, and the planted missing via failed LVS. The carry bench simulates the extracted core with the output buffer and bias on their schematics:
+
+| Row | Limit | Result |
+|---|---|---|
+| dnl_major_carry, 30 mismatch samples at typical | at most 0.5 LSB | 0.313 LSB (sample 26) |
+| carry_systematic_core, no mismatch | at most 0.15 LSB | 0.015 (typical), 0.104 (slow_cold), 0.104 (slow_hot), 0.115 (fast_hot), 0.015 LSB (split_cold) |
+
+The 35 carry runs took 4,412 s of ngspice analysis time, and none reached its operating point by the transient fallback. Earlier runs gave 0.363 LSB for the worst sample. The netlists now hold more devices, which changes the sequence of mismatch draws, so a sample number names a different draw than before.
