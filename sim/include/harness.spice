@@ -7,6 +7,8 @@ apins [rst_n pd line_sync clk code9 code8 code7 code6 code5 code4 code3 code2 co
 + [d_rst_n d_pd d_line_sync d_clk d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sulca_pin
 
 * run the logic in Icarus
+* d_cosim holds every output low until its first time step, so the operating point
+* sees the macro asleep with its reset open. The logic's own outputs follow 1 ns later.
 alogic [d_rst_n d_pd d_line_sync d_clk d_code9 d_code8 d_code7 d_code6 d_code5
 + d_code4 d_code3 d_code2 d_code1 d_code0]
 + [d_ready d_aen d_arst d_lsb2 d_lsb1 d_lsb0 d_mid2 d_mid1 d_mid0
