@@ -25,4 +25,4 @@ With the sinks the same testbench gives:
 | fast_hot | 32.2 nA | 0 V | 3.6 V | 0 mV | 0.4 mV |
 | split_cold | 0.19 nA | 0 V | 3.6 V | 0 V | 0 V |
 
-While vdd33 is still below about 0.9 V, before any latch can resolve, en33 follows the rail up to 0.60 to 0.90 V and out rises to 0.07 to 0.16 V. Both return to 0 V as the ramp continues. The reset gate falls 0.6 ns later after arst falls (2.3 ns against 1.7 ns at typical), and split_cold still wakes, with en33 up 0.3 ns after aen. Awake, the droop on lsa leaves the reset gate 1.4 mV above vss at fast_hot, and the drift bench at fast_hot (`signoff sim`, extracted core) gives 0.00039 LSB against 0.00008 LSB before the sinks.
+While vdd33 is still below about 0.9 V, before any latch can resolve, en33 follows the rail up to 0.60 to 0.90 V and out rises to 0.07 to 0.16 V. Both return to 0 V as the ramp continues. The reset gate falls 0.6 ns later after arst falls (2.3 ns against 1.7 ns at typical), and split_cold still wakes, with en33 up 0.3 ns after aen. Awake, the droop on lsa leaves the reset gate 1.4 mV above vss at fast_hot, and the drift bench at fast_hot (`signoff sim`, extracted core) gives 0.00039 LSB, against 0.00008 LSB on the landed design.
