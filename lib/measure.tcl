@@ -104,6 +104,36 @@ proc measure::average {times values start stop} {
     return [expr {[measure::integral $times $values $start $stop] / ($stop - $start)}]
 }
 
+# Highest value of a waveform over a window, ends interpolated
+proc measure::highest {times values start stop} {
+    if {$stop <= $start} {
+        error "measure: empty window $start to $stop"
+    }
+    set peak [expr {max([measure::value_at $times $values $start], [measure::value_at $times $values $stop])}]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop && $value > $peak} { set peak $value }
+    }
+    return $peak
+}
+
+# Fail unless a level sits within a band around the level it should have
+proc measure::check_level {what value expected tolerance} {
+    if {abs($value - $expected) > $tolerance} {
+        error [format "measure: %s is %.4g V, expected %.4g V within %.3g V" $what $value $expected $tolerance]
+    }
+}
+
+# Fail unless a step covers at least a share of its nominal swing, in its own direction
+proc measure::check_swing {what before after nominal share} {
+    if {$nominal == 0} {
+        error "measure: $what has no nominal swing"
+    }
+    set moved [expr {$after - $before}]
+    if {$moved / $nominal < $share} {
+        error [format "measure: %s moves %.4g V of its nominal %.4g V" $what $moved $nominal]
+    }
+}
+
 # Time from an edge to the last exit from a band
 # Returns 0 when the waveform never leaves the band after the edge.
 proc measure::settle_time {times values edge final tolerance} {

@@ -61,6 +61,46 @@ test average_empty_window_fails {
     fails {measure::average $times $values 5e-9 5e-9} "empty window"
 }
 
+# Peaks and live checks
+test highest_inside_the_window {
+    lassign [waveform 0 10e-9 1e-9 {sin($t / 1e-9)}] times values
+    # sin peaks near 1.57 ns at 1.0; samples at 1 and 2 ns give 0.909
+    near [measure::highest $times $values 0 3e-9] 0.9093 1e-4
+    near [measure::highest $times $values 3e-9 9e-9] 0.9894 1e-4
+}
+test highest_takes_the_window_ends {
+    lassign [waveform 0 10e-9 1e-9 {2.0 * $t / 1e-9}] times values
+    near [measure::highest $times $values 2e-9 6.5e-9] 13.0 1e-9
+    lassign [waveform 0 10e-9 1e-9 {20.0 - 2.0 * $t / 1e-9}] times values
+    near [measure::highest $times $values 2.5e-9 6e-9] 15.0 1e-9
+}
+test highest_empty_window_fails {
+    lassign [waveform 0 10e-9 1e-9 {$t}] times values
+    fails {measure::highest $times $values 5e-9 4e-9} "empty window"
+}
+test check_level_passes_inside_the_band {
+    measure::check_level "out" 0.79 0.7994 0.03
+    measure::check_level "out" 0.82 0.7994 0.03
+}
+test check_level_fails_outside_the_band {
+    fails {measure::check_level "out" 0.2 0.7994 0.03} "out is 0.2 V"
+    fails {measure::check_level "out" 0.84 0.7994 0.03} "expected 0.7994 V"
+}
+test check_swing_passes_most_of_a_step {
+    measure::check_swing "up" 0.2 0.78 0.6 0.9
+    measure::check_swing "down" 0.8 0.25 -0.6 0.9
+}
+test check_swing_fails_a_dead_step {
+    fails {measure::check_swing "up" 0.2 0.2 0.6 0.9} "up moves 0 V"
+    fails {measure::check_swing "half" 0.2 0.5 0.6 0.9} "half moves 0.3 V"
+}
+test check_swing_fails_the_wrong_direction {
+    fails {measure::check_swing "down" 0.2 0.8 -0.6 0.9} "down moves 0.6 V"
+}
+test check_swing_without_nominal_fails {
+    fails {measure::check_swing "flat" 0.2 0.2 0.0 0.9} "no nominal swing"
+}
+
 # Settling time
 test settle_rising_exponential {
     # tau 5 ns from an edge at 10 ns, band 1e-3 of a 1 V step: 5 ns x ln(1000)
