@@ -7,6 +7,16 @@ namespace eval figures {
     variable lsb [expr {0.6 / 1024.0}]
     variable bottom 0.2
     variable span 0.6
+
+    # An output counts as live within 30 mV (5 % of the span) of its code's level, well
+    # outside the untrimmed level error, and a settle step must cover 90 % of its nominal swing.
+    variable live_band 0.03
+    variable least_swing 0.9
+}
+
+# Ideal output level of a code
+proc figures::ideal {code} {
+    return [expr {$figures::bottom + $code * $figures::span / 1024.0}]
 }
 
 # Load a bench table and its clock edges
@@ -88,8 +98,14 @@ proc figures::settle {folder} {
     set vref [measure::column $table v(xdac.vref)]
 
     set starts {}
+    set codes {}
+    set previous {}
     foreach {time code} [figures::drive settle] {
-        if {$time >= 0.7e-6} { lappend starts $time }
+        if {$time >= 0.7e-6} {
+            lappend starts $time
+            lappend codes [list $previous $code]
+        }
+        set previous $code
     }
 
     set settles {}
@@ -99,6 +115,13 @@ proc figures::settle {folder} {
         set stop [expr {[lindex $starts [expr {$index + 1}]] - 1e-9}]
         set final [measure::average $times $out [expr {$stop - 20e-9}] $stop]
         lassign [figures::window $times $out $start $stop] step_times step_values
+
+        # check the step moved, since a dead output settles at once
+        lassign [lindex $codes $index] from to
+        set initial [measure::average $times $out [expr {$start - 21e-9}] [expr {$start - 1e-9}]]
+        set nominal [expr {$figures::span * ($to - $from) / 1024.0}]
+        measure::check_swing [format "settle step %d to %d at %.2f us" $from $to [expr {1e6 * $start}]] $initial $final $nominal $figures::least_swing
+
         lappend settles [measure::settle_time $step_times $step_values $start $final [expr {0.5 * $figures::lsb}]]
 
         # reference dip below its level before the step
@@ -158,15 +181,24 @@ proc figures::spur {folder name frequency} {
     measure::report spur_mv [expr {1e3 * $worst}]
 }
 
+# Code-1023 level at one time against the level at a later one, in LSB
+# Both must sit at the code's level, since a dead output gives two equal samples.
+proc figures::level_change {times out early late} {
+    set expected [figures::ideal 1023]
+    set early_level [measure::value_at $times $out $early]
+    set late_level [measure::value_at $times $out $late]
+    measure::check_level [format "out at %.2f us" [expr {1e6 * $early}]] $early_level $expected $figures::live_band
+    measure::check_level [format "out at %.2f us" [expr {1e6 * $late}]] $late_level $expected $figures::live_band
+    return [expr {($late_level - $early_level) / $figures::lsb}]
+}
+
 # Level 5 us after release against the level after a later line reset
 proc figures::wakeup {folder} {
     lassign [figures::load $folder wakeup] table times
     set out [measure::column $table v(out)]
     set arst [measure::column $table v(arst)]
     set vbot [measure::column $table v(xdac.vbot)]
-    set early [measure::value_at $times $out 5.5e-6]
-    set late [measure::value_at $times $out 7.2e-6]
-    measure::report error_lsb [expr {abs($early - $late) / $figures::lsb}]
+    measure::report error_lsb [expr {abs([figures::level_change $times $out 5.5e-6 7.2e-6])}]
 
     # reference bottom when the wake-up reset opens
     set opening [measure::crossing $times [lmap value $arst {expr {-$value}}] [expr {-0.5 * [figures::supply]}] 1.0e-6]
@@ -174,8 +206,11 @@ proc figures::wakeup {folder} {
     set vbot_final [measure::value_at $times $vbot 7.2e-6]
     measure::report vbot_error_mv [expr {1e3 * abs($vbot_open - $vbot_final)}]
 
-    # both rails asleep again
-    lassign [figures::rails $table $times 9.0e-6 9.5e-6] sleep12 sleep33
+    # both rails asleep again from 1 us after pd rises at 7.5 us
+    # VREF falls below 1 mV about 0.2 us after re-entry at typical, and the window needs it gone.
+    set vref [measure::column $table v(xdac.vref)]
+    measure::check_level "VREF asleep" [measure::highest $times $vref 8.5e-6 9.0e-6] 0.0 1e-3
+    lassign [figures::rails $table $times 8.5e-6 9.0e-6] sleep12 sleep33
     measure::report sleep_ua [expr {1e6 * ($sleep12 + $sleep33)}]
 }
 
@@ -187,8 +222,7 @@ proc figures::drift {folder} {
     set vtop [measure::column $table v(xdac.vtop)]
     set start 0.6e-6
     set stop [expr {$start + 10e-6}]
-    set change [expr {[measure::value_at $times $out $stop] - [measure::value_at $times $out $start]}]
-    measure::report drift_lsb [expr {abs($change) / $figures::lsb}]
+    measure::report drift_lsb [expr {abs([figures::level_change $times $out $start $stop])}]
     set slope [expr {([measure::value_at $times $vtop $stop] - [measure::value_at $times $vtop $start]) / 10e-6}]
     measure::report vtop_slope_v_per_s $slope
 

@@ -26,9 +26,9 @@ rline line_source line_sync 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(clk) v(arst) v(xdac.vbot) i(vsupply12) i(vsupply33)
-tran 0.1n 9.5u 0 5n
-wrdata wakeup.dat v(out) v(clk) v(arst) v(xdac.vbot) i(vsupply12) i(vsupply33)
+save v(out) v(clk) v(arst) v(xdac.vbot) v(xdac.vref) i(vsupply12) i(vsupply33)
+tran 0.1n 9u 0 5n
+wrdata wakeup.dat v(out) v(clk) v(arst) v(xdac.vbot) v(xdac.vref) i(vsupply12) i(vsupply33)
 rusage time
 .endc
 .end

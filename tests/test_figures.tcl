@@ -133,7 +133,7 @@ test spur_takes_the_larger_window {
 }
 
 # Settle: exponential steps from each vector edge, rising and falling time constants
-proc settle_table {folder rising falling} {
+proc settle_table {folder rising falling {gain 1.0}} {
     set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli settle.vec]]]
     set rows {}
     for {set step 0} {$step <= 17500} {incr step} {
@@ -142,7 +142,7 @@ proc settle_table {folder rising falling} {
         set previous [ideal 0]
         foreach {start code} $starts {
             if {$time >= $start} {
-                set target [ideal $code]
+                set target [expr {[ideal 0] + $gain * ([ideal $code] - [ideal 0])}]
                 set tau [expr {$target > $previous ? $rising : $falling}]
                 set level [expr {$target + ($previous - $target) * exp(-($time - $start) / $tau)}]
                 set previous $target
@@ -216,6 +216,27 @@ test drift_reports_change_and_weighted_current {
     near [dict get $result vtop_slope_v_per_s] -30.0 0.01
 }
 
+test drift_fails_on_a_dead_output {
+    set folder [scratch drift_dead]
+    set rows {}
+    for {set step 0} {$step <= 1100} {incr step} {
+        lappend rows [list [expr {$step * 10e-9}] 0.2 0.2 8e-12 16e-12 64e-12]
+    }
+    write_table [file join $folder drift.dat] {time v(out) v(xdac.vtop) reset_vtop reset_va1 reset_va2} $rows
+    fails {figures drift $folder} "out at 0.60 us is 0.2 V"
+}
+test drift_fails_when_the_level_leaves_its_code {
+    set folder [scratch drift_fall]
+    set rows {}
+    for {set step 0} {$step <= 1100} {incr step} {
+        set time [expr {$step * 10e-9}]
+        # falls 10 mV/us, so it leaves the 30 mV band before the end of the window
+        lappend rows [list $time [expr {0.8 - 1e4 * $time}] 0.8 8e-12 16e-12 64e-12]
+    }
+    write_table [file join $folder drift.dat] {time v(out) v(xdac.vtop) reset_vtop reset_va1 reset_va2} $rows
+    fails {figures drift $folder} "out at 10.60 us"
+}
+
 # Spur: the larger tone in the second window
 test spur_takes_the_larger_window_when_late {
     set folder [scratch spur_late]
@@ -236,6 +257,23 @@ test settle_takes_the_slower_direction {
     set result [figures settle $folder]
     near [dict get $result settle_ns] [expr {4.0 * log(2046.0)}] 0.2
     near [dict get $result fall_ns] [expr {2.0 * log(2046.0)}] 0.2
+}
+
+test settle_fails_on_a_dead_output {
+    set folder [scratch settle_dead]
+    settle_table $folder 3e-9 3e-9 0.0
+    fails {figures settle $folder} "settle step 0 to 1023"
+}
+test settle_fails_on_half_the_swing {
+    set folder [scratch settle_half]
+    settle_table $folder 3e-9 3e-9 0.5
+    fails {figures settle $folder} "of its nominal"
+}
+test settle_passes_a_small_gain_error {
+    set folder [scratch settle_gain]
+    settle_table $folder 3e-9 3e-9 0.95
+    set result [figures settle $folder]
+    near [dict get $result settle_ns] [expr {3.0 * log(2046.0 * 0.95)}] 0.2
 }
 
 # Stability: the worse output loop in either position
@@ -314,6 +352,49 @@ test startup_takes_the_slower_event {
     set folder [scratch startup_release]
     startup_table $folder 50e-9 100e-9
     near [dict get [figures startup $folder] start_us] [expr {0.1 * log(20.0)}] 0.003
+}
+
+# Wake-up: release at 0.5 us, reset open at 4.65 us, line reset, asleep again at 7.5 us
+proc wakeup_table {folder early late {vref_tau 50e-9}} {
+    set rows {}
+    for {set step 0} {$step <= 900} {incr step} {
+        set time [expr {$step * 10e-9}]
+        if {$time < 4.65e-6} {
+            set out 0.2
+        } elseif {$time < 6.5e-6} {
+            set out $early
+        } else {
+            set out $late
+        }
+        set arst [expr {$time < 4.65e-6 || ($time > 6.3e-6 && $time < 6.4e-6) || $time > 7.5e-6 ? 1.2 : 0.0}]
+        set vbot [expr {$time < 5e-6 ? 0.2015 : 0.2}]
+        set vref [expr {$time < 7.5e-6 ? 0.618 : 0.618 * exp(-($time - 7.5e-6) / $vref_tau)}]
+        # 1 mA on vdd33 until 8.4 us, then 1 nA on vdd12 and 2 nA on vdd33
+        set current12 -1e-9
+        set current33 [expr {$time < 8.4e-6 ? -1e-3 : -2e-9}]
+        lappend rows [list $time $out 0.0 $arst $vbot $vref $current12 $current33]
+    }
+    write_table [file join $folder wakeup.dat] {time v(out) v(clk) v(arst) v(xdac.vbot) v(xdac.vref) i(vsupply12) i(vsupply33)} $rows
+}
+test wakeup_compares_release_and_line_reset {
+    set folder [scratch wakeup]
+    wakeup_table $folder [expr {[ideal 1023] - 0.3 * $::lsb}] [ideal 1023]
+    set result [figures wakeup $folder]
+    near [dict get $result error_lsb] 0.3 0.001
+    near [dict get $result vbot_error_mv] 1.5 0.001
+    near [dict get $result sleep_ua] 0.003 1e-6
+    wakeup_table $folder [ideal 1023] [expr {[ideal 1023] - 0.6 * $::lsb}]
+    near [dict get [figures wakeup $folder] error_lsb] 0.6 0.001
+}
+test wakeup_fails_on_a_dead_output {
+    set folder [scratch wakeup_dead]
+    wakeup_table $folder 0.0 0.0
+    fails {figures wakeup $folder} "out at 5.50 us is 0 V"
+}
+test wakeup_fails_before_vref_has_discharged {
+    set folder [scratch wakeup_vref]
+    wakeup_table $folder [ideal 1023] [ideal 1023] 1e-6
+    fails {figures wakeup $folder} "VREF asleep"
 }
 
 # Missing or unknown input
