@@ -142,9 +142,12 @@ proc figures::settle {folder} {
     measure::report vref_dip_mv [expr {1e3 * $dip}]
 }
 
-# Major-carry DNL at the output
+# Major-carry DNL and end levels at the output
 proc figures::dnl {folder} {
-    figures::carry_levels $folder dnl v(out)
+    set by_code [figures::carry_levels $folder dnl v(out)]
+    set codes {0 1023}
+    set levels [lmap code $codes {dict get $by_code $code}]
+    measure::report level_error_mv [expr {1e3 * [measure::ideal_error $codes $levels $figures::bottom $figures::span]}]
 }
 
 # Major-carry DNL at the top plate of the core alone
@@ -165,6 +168,7 @@ proc figures::carry_levels {folder name column} {
         incr segment
         measure::report carry${segment}_lsb $error
     }
+    return $by_code
 }
 
 # Tone amplitude at the output for two static codes

@@ -100,6 +100,34 @@ test dnl_reports_the_wide_carry {
     near [dict get $result carry5_lsb] 0.3 0.01
     near [dict get $result carry6_lsb] 0.0 0.01
 }
+proc ends_table {path early late} {
+    set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli dnl.vec]]]
+    set rows {}
+    for {set point 0} {$point <= 3650} {incr point} {
+        set time [expr {$point * 1e-9}]
+        set code 0
+        foreach {start value} $starts {
+            if {$time >= $start} { set code $value }
+        }
+        set level [ideal $code]
+        if {$code == 0} { set level [expr {$level + $early}] }
+        if {$code == 1023} { set level [expr {$level + $late}] }
+        lappend rows [list $time $level]
+    }
+    write_table $path {time v(out)} $rows
+}
+test dnl_level_error_takes_the_worse_end {
+    set folder [scratch dnl_ends]
+    ends_table [file join $folder dnl.dat] 3e-3 -5e-3
+    near [dict get [figures dnl $folder] level_error_mv] 5.0 0.001
+    ends_table [file join $folder dnl.dat] -7e-3 2e-3
+    near [dict get [figures dnl $folder] level_error_mv] 7.0 0.001
+}
+test dnl_level_error_of_ideal_levels_is_zero {
+    set folder [scratch dnl_ideal]
+    ends_table [file join $folder dnl.dat] 0.0 0.0
+    near [dict get [figures dnl $folder] level_error_mv] 0.0 0.001
+}
 test carry_reads_the_top_plate {
     set folder [scratch carry]
     carry_table [file join $folder carry.dat] carry v(vtop) 640 -0.2
