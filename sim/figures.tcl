@@ -46,6 +46,13 @@ proc figures::supply {} {
     return $::env(SIGNOFF_VDD)
 }
 
+proc figures::supply33 {} {
+    if {![info exists ::env(SIGNOFF_VDDH)]} {
+        error "figures: SIGNOFF_VDDH is not set"
+    }
+    return $::env(SIGNOFF_VDDH)
+}
+
 proc figures::schedule {name} {
     return [measure::read_codes [file join $::root sim stimuli $name.vec]]
 }
@@ -245,10 +252,7 @@ proc figures::power {folder} {
     lassign [figures::load $folder power] table times
     lassign [figures::rails $table $times 0.4e-6 1.2e-6] current12 current33
     set logic [figures::logic_power [file join $folder logic_power.log]]
-    if {![info exists ::env(SIGNOFF_VDDH)]} {
-        error "figures: SIGNOFF_VDDH is not set"
-    }
-    set power [expr {[figures::supply] * $current12 + $::env(SIGNOFF_VDDH) * $current33 + $logic}]
+    set power [expr {[figures::supply] * $current12 + [figures::supply33] * $current33 + $logic}]
     measure::report active_mw [expr {1e3 * $power}]
     measure::report supply12_ua [expr {1e6 * $current12}]
     measure::report supply33_ua [expr {1e6 * $current33}]
@@ -355,6 +359,50 @@ proc figures::pdcurrent {folder} {
     measure::report pd33_ua [expr {1e6 * $current33}]
 }
 
+# Supply sequencing with vdd33 first
+# vdd33 is up at 10 us, vdd12 ramps from 20 us to 22 us with pd following it, and the run ends at 32 us.
+proc figures::seq33 {folder} {
+    lassign [figures::load $folder seq33] table times
+    set current [lmap value [measure::column $table i(vsupply33)] {expr {-$value}}]
+    set vdd12 [measure::column $table v(vdd12)]
+    set vdd33 [measure::column $table v(vdd33)]
+    set gate [measure::column $table v(xdac.xcore.xreset_rg)]
+    set out [measure::column $table v(out)]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+
+    # check the rails in each window
+    measure::check_level "vdd12 before its ramp" [measure::highest $times $vdd12 15e-6 20e-6] 0.0 0.01
+    measure::check_level "vdd33 with vdd12 at 0" [measure::value_at $times $vdd33 15e-6] [figures::supply33] 0.05
+    measure::check_level "vdd12 after its ramp" [measure::value_at $times $vdd12 27e-6] [figures::supply] 0.05
+
+    # vdd33 current with vdd12 at 0, through the vdd12 ramp, and asleep
+    measure::report off33_ua [expr {1e6 * abs([measure::average $times $current 15e-6 20e-6])}]
+    measure::report ramp33_peak_ua [expr {1e6 * [measure::highest $times $current 20e-6 22e-6]}]
+    measure::report asleep33_ua [expr {1e6 * abs([measure::average $times $current 27e-6 32e-6])}]
+
+    # reset gate below vdd33, and out, at their worst through both ramps
+    set drop [lmap rail $vdd33 level $gate {expr {$rail - $level}}]
+    measure::report reset_gate_drop_v [measure::highest $times $drop $first $last]
+    measure::report out_peak_mv [expr {1e3 * [measure::highest $times $out $first $last]}]
+}
+
+# Supply sequencing with vdd12 first
+# vdd33 is up at 8 us, pd is released at 10 us and line_sync falls at 15.75 us.
+proc figures::seq12 {folder} {
+    lassign [figures::load $folder seq12] table times
+    set current [lmap value [measure::column $table i(vsupply33)] {expr {-$value}}]
+    set out [measure::column $table v(out)]
+    measure::check_level "vdd33 before release" [measure::value_at $times [measure::column $table v(vdd33)] 9e-6] [figures::supply33] 0.05
+
+    # check the logic held the macro asleep as vdd33 came up
+    measure::check_level "arst as vdd33 ramps" [measure::value_at $times [measure::column $table v(arst)] 3e-6] [figures::supply] 0.05
+    measure::check_level "aen as vdd33 ramps" [measure::value_at $times [measure::column $table v(aen)] 3e-6] 0.0 0.05
+
+    measure::report error_lsb [expr {abs([figures::level_change $times $out 15e-6 16.7e-6])}]
+    measure::report asleep33_ua [expr {1e6 * abs([measure::average $times $current 9e-6 10e-6])}]
+}
+
 # Run one bench's figures
 proc figures::main {arguments} {
     lassign $arguments bench folder
@@ -378,6 +426,8 @@ proc figures::main {arguments} {
         stability { figures::stability $folder }
         startup  { figures::startup $folder }
         pdcurrent { figures::pdcurrent $folder }
+        seq33    { figures::seq33 $folder }
+        seq12    { figures::seq12 $folder }
         default  { error "figures: unknown bench '$bench'" }
     }
 }

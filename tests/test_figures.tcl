@@ -425,6 +425,93 @@ test wakeup_fails_before_vref_has_discharged {
     fails {figures wakeup $folder} "VREF asleep"
 }
 
+# Sequencing, vdd33 first: rails, a current in each window, a gate dip and an out spike
+proc seq33_table {folder {vdd12_early 0}} {
+    set rows {}
+    for {set step 0} {$step <= 3200} {incr step} {
+        set time [expr {$step * 10e-9}]
+        set vdd33 [expr {$time < 10e-6 ? 3.3 * $time / 10e-6 : 3.3}]
+        set ramp_start [expr {$vdd12_early ? 17e-6 : 20e-6}]
+        set vdd12 [expr {$time < $ramp_start ? 0.0 : min(1.2, 1.2 * ($time - $ramp_start) / 2e-6)}]
+        # 10 uA while vdd33 ramps, 1 uA alone, 3 uA at 21 us, 0.5 uA asleep
+        if {$time < 10e-6} {
+            set current -10e-6
+        } elseif {$time < 20e-6} {
+            set current -1e-6
+        } elseif {abs($time - 21e-6) < 5e-9} {
+            set current -3e-6
+        } elseif {$time < 22e-6} {
+            set current -1e-6
+        } else {
+            set current -0.5e-6
+        }
+        set gate [expr {abs($time - 20.5e-6) < 5e-9 ? $vdd33 - 0.4 : $vdd33 - 0.1}]
+        set out [expr {abs($time - 23e-6) < 5e-9 ? 5e-3 : 1e-3}]
+        lappend rows [list $time $current $vdd33 $vdd12 $gate $out]
+    }
+    write_table [file join $folder seq33.dat] {time i(vsupply33) v(vdd33) v(vdd12) v(xdac.xcore.xreset_rg) v(out)} $rows
+}
+test seq33_reads_each_window {
+    set folder [scratch seq33]
+    seq33_table $folder
+    set result [figures seq33 $folder]
+    near [dict get $result off33_ua] 1.0 0.001
+    near [dict get $result asleep33_ua] 0.5 0.001
+    near [dict get $result ramp33_peak_ua] 3.0 0.001
+    near [dict get $result reset_gate_drop_v] 0.4 0.001
+    near [dict get $result out_peak_mv] 5.0 0.001
+}
+test seq33_fails_when_vdd12_is_not_at_0 {
+    set folder [scratch seq33_early]
+    seq33_table $folder 1
+    fails {figures seq33 $folder} "vdd12 before its ramp"
+}
+test seq33_fails_without_the_reset_gate {
+    set folder [scratch seq33_gate]
+    write_table [file join $folder seq33.dat] {time i(vsupply33) v(vdd33) v(vdd12) v(out)} {{0 0 0 0 0} {32e-6 0 3.3 1.2 0}}
+    fails {figures seq33 $folder} "no column v(xdac.xcore.xreset_rg)"
+}
+
+# Sequencing, vdd12 first: level after release against the level after the line reset
+proc seq12_table {folder early late {asleep 1.2}} {
+    set rows {}
+    for {set step 0} {$step <= 1675} {incr step} {
+        set time [expr {$step * 10e-9}]
+        set vdd33 [expr {$time < 3e-6 ? 0.0 : min(3.3, 3.3 * ($time - 3e-6) / 5e-6)}]
+        if {$time < 14e-6} {
+            set out 0.0
+        } elseif {$time < 15.8e-6} {
+            set out $early
+        } else {
+            set out $late
+        }
+        set current [expr {$time < 10.2e-6 ? -2e-9 : -2e-3}]
+        set arst [expr {$time < 14e-6 ? $asleep : 0.0}]
+        set aen [expr {$time < 10.2e-6 ? 1.2 - $asleep : 1.2}]
+        lappend rows [list $time $out $vdd33 $arst $aen $current]
+    }
+    write_table [file join $folder seq12.dat] {time v(out) v(vdd33) v(arst) v(aen) i(vsupply33)} $rows
+}
+test seq12_compares_release_and_line_reset {
+    set folder [scratch seq12]
+    seq12_table $folder [expr {[ideal 1023] - 0.3 * $::lsb}] [ideal 1023]
+    set result [figures seq12 $folder]
+    near [dict get $result error_lsb] 0.3 0.001
+    near [dict get $result asleep33_ua] 0.002 1e-6
+    seq12_table $folder [expr {[ideal 1023] + 0.7 * $::lsb}] [ideal 1023]
+    near [dict get [figures seq12 $folder] error_lsb] 0.7 0.001
+}
+test seq12_fails_when_the_logic_never_sleeps {
+    set folder [scratch seq12_awake]
+    seq12_table $folder [ideal 1023] [ideal 1023] 0.0
+    fails {figures seq12 $folder} "arst as vdd33 ramps is 0 V"
+}
+test seq12_fails_on_a_dead_output {
+    set folder [scratch seq12_dead]
+    seq12_table $folder 0.0 0.0
+    fails {figures seq12 $folder} "out at 15.00 us is 0 V"
+}
+
 # Missing or unknown input
 test figures_fail_without_a_table {
     set folder [scratch empty]

@@ -143,6 +143,9 @@ write_drive spur 0.2e-6 0.3e-6 2.2e-6 {512 1023 0}
 # Code 1023 from the start, for the logic
 write_vectors wake 1.0e-6 100e-6 {1023 1023} 1023
 
+# Code 1023 once vdd12 is up, for the supply sequence
+write_vectors sequence 2.5e-6 100e-6 {1023 1023}
+
 # Every bit toggling each cycle
 set toggle_codes {}
 for {set cycle 0} {$cycle < 21} {incr cycle} {
