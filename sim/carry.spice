@@ -1,9 +1,11 @@
 SULCA core carry bench
-* The core alone at its decoded pins, loaded at vtop by the output buffer, so the run starts awake.
+* The core alone at its decoded pins, fed by the reference buffer and loaded at vtop by the
+* output buffer, so the run starts awake.
 
 .include sim/include/reference.spice
 .include sim/include/logic_outputs.spice
 .include build/xschem/bias.spice
+.include build/xschem/refbuf.spice
 .include build/xschem/outbuf.spice
 
 * supplies through their source impedance
@@ -12,14 +14,9 @@ rsupply12 vdd12_source vdd12 0.5
 vsupply33 vdd33_source 0 {vddh}
 rsupply33 vdd33_source vdd33 0.5
 
-* reference as the reference buffer holds it
-* 90 Ohm is the follower's 1/gm, and the string tap sits at 13 of 40 units behind 3.3 kOhm.
-vref_level vref_source 0 {vrefin_volts}
-rref_level vref_source vref 90
-xref_decouple vref 0 cap_cmim w=30u l=30u m=30
-vbot_level vbot_source 0 {vrefin_volts * 13 / 40}
-rbot_level vbot_source vbot 3.3k
-xbot_decouple vbot 0 cap_cmim w=30u l=30u m=4
+* bias and reference buffer, sensed at vref
+xbias vdd33 vdd12 0 aen en33 en33b ibref ibout bias
+xrefbuf vdd33 0 en33 en33b ibref vrefin vref vref vbot refbuf
 
 * core under test
 xcore vdd12 vdd33 0 vref vbot vtop arst
@@ -28,8 +25,6 @@ xcore vdd12 vdd33 0 vref vbot vtop arst
 + mid0 mid1 mid2 lsb0 lsb1 lsb2 core
 
 * output buffer as the load of vtop, driving the line
-xbias vdd33 vdd12 0 aen en33 en33b ibref ibout bias
-rbias_ref ibref vdd33 100k
 xoutbuf vdd33 0 en33 en33b ibout vtop out out outbuf
 xload out 0 cap_cmim w=36.5u l=36.5u
 

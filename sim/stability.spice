@@ -13,7 +13,7 @@ xcore vdd12 vdd33 0 vref vbot vtop arst
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14
 + mid0 mid1 mid2 lsb0 lsb1 lsb2 core
-rarst vdd12 arst 1k
+rarst arst 0 1k
 rtherm0 vdd12 therm0 1k
 rtherm1 vdd12 therm1 1k
 rtherm2 vdd12 therm2 1k
@@ -36,6 +36,14 @@ rlsb0 lsb0 0 1k
 rlsb1 lsb1 0 1k
 rlsb2 lsb2 0 1k
 rout_ref ibout_r vdd33 100k
+
+* top plate held at its code-512 level with the reset open, as in the noise bench
+* With the reset open va1 and va2 have no DC path, and the operating point fails into
+* ngspice's transient fallback, which leaves vtop near 0.33 V. A 100 TOhm shunt on every
+* node gives a real operating point and adds 10 fA per volt.
+vtop_level vtop_source 0 0.5
+rtop_level vtop_source vtop 10g
+.option rshunt=1e14
 
 * output loops at the bottom and top of the range, broken at fb
 xbias_low vdd33 vdd12 0 aen en33l en33bl ibref_l ibout_l bias

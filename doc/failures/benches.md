@@ -1,0 +1,16 @@
+# Bench failures
+
+Each note names the run that showed the failure. Every figure is from `signoff sim` on signoff/sulca.toml or signoff/core.toml at typical, with the core extracted and the other blocks on their schematics.
+
+## Figures that read zero on a dead output
+The settle figure timed each step as the last exit from a band around its own final level, so an output that never moved settled in 0 ns. The wakeup and drift figures took the difference of two samples of out, so an output stuck anywhere read 0 LSB.
+Each settle step must now cover 90 % of its nominal swing in its own direction, and the wakeup, drift and vdd12-first samples must sit within 30 mV of the code-1023 level. Otherwise sim/figures.tcl stops with an error and prints no figure. The tests hold a flat output, a half swing and a level that walks out of the band, and each must fail.
+
+## Carry bench fed by ideal sources
+The core's carry bench fed VREF and VBOT from ideal sources through 90 Ohm and 3.3 kOhm, which stood in for the reference buffer. It now includes the bias and the reference buffer on their schematics, with VREFIN through the bench reference's 1 kOhm and its decoupling.
+The worst carry moved from 0.0152 LSB (carry 2) to 0.0154 LSB (carry 12). Every carry moved upward, by 0.002 LSB at carry 1 and 0.013 to 0.014 LSB from carry 9 on. The shift grows with the code, as does the charge that each carry draws from VREF; VREF was not saved in these runs.
+
+## Stability bench with the array reset closed
+The stability bench held arst high while it described the array as the reference buffer's load at code 512, so vtop, va1 and va2 sat on VBOT. The reset is now open and vtop is held at 0.5 V through 10 GOhm, as in the noise bench.
+With the reset open, va1 and va2 have no DC path, and the operating point failed into ngspice's transient fallback, which left vtop at 0.33 V. A shunt of 100 TOhm on every node (`.option rshunt=1e14`) gives a real operating point with vtop at 0.4995 V.
+The reference buffer's phase margin moved from 68.91 to 69.00 degrees and its unity-gain frequency from 14.72 to 14.73 MHz. The array is small beside the buffer's own VREF decoupling.
