@@ -376,12 +376,12 @@ proc figures::seq33 {folder} {
     measure::check_level "vdd33 with vdd12 at 0" [measure::value_at $times $vdd33 15e-6] [figures::supply33] 0.05
     measure::check_level "vdd12 after its ramp" [measure::value_at $times $vdd12 27e-6] [figures::supply] 0.05
 
-    # vdd33 current with vdd12 at 0, through the vdd12 ramp, and asleep
+    # read the vdd33 current alone, through the vdd12 ramp and asleep
     measure::report off33_ua [expr {1e6 * abs([measure::average $times $current 15e-6 20e-6])}]
     measure::report ramp33_peak_ua [expr {1e6 * [measure::highest $times $current 20e-6 22e-6]}]
     measure::report asleep33_ua [expr {1e6 * abs([measure::average $times $current 27e-6 32e-6])}]
 
-    # reset gate below vdd33, and out, at their worst through both ramps
+    # take the reset gate's drop below vdd33 and out at their worst over both ramps
     set drop [lmap rail $vdd33 level $gate {expr {$rail - $level}}]
     measure::report reset_gate_drop_v [measure::highest $times $drop $first $last]
     measure::report out_peak_mv [expr {1e3 * [measure::highest $times $out $first $last]}]
@@ -399,6 +399,7 @@ proc figures::seq12 {folder} {
     measure::check_level "arst as vdd33 ramps" [measure::value_at $times [measure::column $table v(arst)] 3e-6] [figures::supply] 0.05
     measure::check_level "aen as vdd33 ramps" [measure::value_at $times [measure::column $table v(aen)] 3e-6] 0.0 0.05
 
+    # compare the level 5 us after release with the level after the line reset
     measure::report error_lsb [expr {abs([figures::level_change $times $out 15e-6 16.7e-6])}]
     measure::report asleep33_ua [expr {1e6 * abs([measure::average $times $current 9e-6 10e-6])}]
 }

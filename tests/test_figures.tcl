@@ -419,6 +419,13 @@ test wakeup_fails_on_a_dead_output {
     wakeup_table $folder 0.0 0.0
     fails {figures wakeup $folder} "out at 5.50 us is 0 V"
 }
+test wakeup_checks_each_sample {
+    set folder [scratch wakeup_one]
+    wakeup_table $folder 0.5 [ideal 1023]
+    fails {figures wakeup $folder} "out at 5.50 us is 0.5 V"
+    wakeup_table $folder [ideal 1023] 0.5
+    fails {figures wakeup $folder} "out at 7.20 us is 0.5 V"
+}
 test wakeup_fails_before_vref_has_discharged {
     set folder [scratch wakeup_vref]
     wakeup_table $folder [ideal 1023] [ideal 1023] 1e-6
