@@ -360,7 +360,7 @@ proc figures::pdcurrent {folder} {
 }
 
 # Supply sequencing with vdd33 first
-# vdd33 is up at 10 us, vdd12 ramps from 20 us to 30 us with pd following it, and the run ends at 40 us.
+# vdd33 is up at 10 us, vdd12 ramps from 20 us to 22 us with pd following it, and the run ends at 32 us.
 proc figures::seq33 {folder} {
     lassign [figures::load $folder seq33] table times
     set current [lmap value [measure::column $table i(vsupply33)] {expr {-$value}}]
@@ -374,12 +374,12 @@ proc figures::seq33 {folder} {
     # check the rails in each window
     measure::check_level "vdd12 before its ramp" [measure::highest $times $vdd12 15e-6 20e-6] 0.0 0.01
     measure::check_level "vdd33 with vdd12 at 0" [measure::value_at $times $vdd33 15e-6] [figures::supply33] 0.05
-    measure::check_level "vdd12 after its ramp" [measure::value_at $times $vdd12 35e-6] [figures::supply] 0.05
+    measure::check_level "vdd12 after its ramp" [measure::value_at $times $vdd12 27e-6] [figures::supply] 0.05
 
     # read the vdd33 current alone, through the vdd12 ramp and asleep
     measure::report off33_ua [expr {1e6 * abs([measure::average $times $current 15e-6 20e-6])}]
-    measure::report ramp33_peak_ua [expr {1e6 * [measure::highest $times $current 20e-6 30e-6]}]
-    measure::report asleep33_ua [expr {1e6 * abs([measure::average $times $current 35e-6 40e-6])}]
+    measure::report ramp33_peak_ua [expr {1e6 * [measure::highest $times $current 20e-6 22e-6]}]
+    measure::report asleep33_ua [expr {1e6 * abs([measure::average $times $current 27e-6 32e-6])}]
 
     # take the reset gate's drop below vdd33 and out at their worst over both ramps
     set drop [lmap rail $vdd33 level $gate {expr {$rail - $level}}]

@@ -4,19 +4,19 @@ SULCA supply sequencing bench, vdd33 first
 .include build/logic/sulca_logic_routed.spice
 .include spice/sulca.spice
 
-* vdd33 ramps in 10 us, vdd12 stays at 0 until 20 us and ramps in 10 us
-* With vdd12 ramping in 2 us or 5 us, ngspice stopped on the transistor logic with "timestep
-* too small" near vdd12 = 0.33 V, with or without the macro, while a DC sweep passes there.
+* vdd33 ramps in 10 us, vdd12 stays at 0 until 20 us and ramps in 2 us
+* The vdd12 ramp has a PWL point every 10 ns, which holds the time step at 10 ns through it.
+* With 100 ns steps, ngspice stopped on the transistor logic with "timestep too small" at
+* vdd12 between 0.32 V and 0.58 V (ramps of 2 to 20 us, typical and split_cold), with or
+* without the macro, while a DC sweep of the logic passes there.
 vsupply33 vdd33_source 0 pwl(0 0 10u {vddh})
 rsupply33 vdd33_source vdd33 0.5
-vsupply12 vdd12_source 0 pwl(0 0 20u 0 30u {vdd})
+.include sim/stimuli/ramp12.spice
 rsupply12 vdd12_source vdd12 0.5
 
-* pd and rst_n follow vdd12, so pd alone holds the logic asleep as the rail comes up
-vpowerdown pd_source 0 pwl(0 0 20u 0 30u {vdd})
-rpowerdown pd_source pd 50
-vreset rst_source 0 pwl(0 0 20u 0 30u {vdd})
-rreset rst_source rst_n 50
+* tie pd and rst_n to the vdd12 source, so pd alone holds the logic asleep as the rail comes up
+rpowerdown vdd12_source pd 50
+rreset vdd12_source rst_n 50
 
 * hold clk, line_sync and the code bus low
 * A clock from the 1.2 V domain cannot run before vdd12 does, and a still clock keeps the
@@ -49,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 * The extracted core is flat, so its reset gate xreset/rg is the net xreset_rg.
 save i(vsupply33) v(vdd33) v(vdd12) v(xdac.xcore.xreset_rg) v(out)
-tran 1n 40u 0 100n
+tran 1n 32u 0 100n
 wrdata seq33.dat i(vsupply33) v(vdd33) v(vdd12) v(xdac.xcore.xreset_rg) v(out)
 rusage time
 .endc

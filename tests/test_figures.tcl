@@ -435,25 +435,25 @@ test wakeup_fails_before_vref_has_discharged {
 # Sequencing, vdd33 first: rails, a current in each window, a gate dip and an out spike
 proc seq33_table {folder {vdd12_early 0}} {
     set rows {}
-    for {set step 0} {$step <= 4000} {incr step} {
+    for {set step 0} {$step <= 3200} {incr step} {
         set time [expr {$step * 10e-9}]
         set vdd33 [expr {$time < 10e-6 ? 3.3 * $time / 10e-6 : 3.3}]
-        set ramp_start [expr {$vdd12_early ? 14e-6 : 20e-6}]
-        set vdd12 [expr {$time < $ramp_start ? 0.0 : min(1.2, 1.2 * ($time - $ramp_start) / 10e-6)}]
-        # 10 uA while vdd33 ramps, 1 uA alone, 3 uA at 25 us, 0.5 uA asleep
+        set ramp_start [expr {$vdd12_early ? 17e-6 : 20e-6}]
+        set vdd12 [expr {$time < $ramp_start ? 0.0 : min(1.2, 1.2 * ($time - $ramp_start) / 2e-6)}]
+        # 10 uA while vdd33 ramps, 1 uA alone, 3 uA at 21 us, 0.5 uA asleep
         if {$time < 10e-6} {
             set current -10e-6
         } elseif {$time < 20e-6} {
             set current -1e-6
-        } elseif {abs($time - 25e-6) < 5e-9} {
+        } elseif {abs($time - 21e-6) < 5e-9} {
             set current -3e-6
-        } elseif {$time < 30e-6} {
+        } elseif {$time < 22e-6} {
             set current -1e-6
         } else {
             set current -0.5e-6
         }
-        set gate [expr {abs($time - 27e-6) < 5e-9 ? $vdd33 - 0.4 : $vdd33 - 0.1}]
-        set out [expr {abs($time - 33e-6) < 5e-9 ? 5e-3 : 1e-3}]
+        set gate [expr {abs($time - 20.5e-6) < 5e-9 ? $vdd33 - 0.4 : $vdd33 - 0.1}]
+        set out [expr {abs($time - 23e-6) < 5e-9 ? 5e-3 : 1e-3}]
         lappend rows [list $time $current $vdd33 $vdd12 $gate $out]
     }
     write_table [file join $folder seq33.dat] {time i(vsupply33) v(vdd33) v(vdd12) v(xdac.xcore.xreset_rg) v(out)} $rows
@@ -475,7 +475,7 @@ test seq33_fails_when_vdd12_is_not_at_0 {
 }
 test seq33_fails_without_the_reset_gate {
     set folder [scratch seq33_gate]
-    write_table [file join $folder seq33.dat] {time i(vsupply33) v(vdd33) v(vdd12) v(out)} {{0 0 0 0 0} {40e-6 0 3.3 1.2 0}}
+    write_table [file join $folder seq33.dat] {time i(vsupply33) v(vdd33) v(vdd12) v(out)} {{0 0 0 0 0} {32e-6 0 3.3 1.2 0}}
     fails {figures seq33 $folder} "no column v(xdac.xcore.xreset_rg)"
 }
 
