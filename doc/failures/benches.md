@@ -1,6 +1,6 @@
 # Bench failures
 
-Each note names the run that showed the failure. Every figure is from `signoff sim` on signoff/sulca.toml or signoff/core.toml at typical, with the core extracted and the other blocks on their schematics.
+Each note names the run that showed the failure. Figures are from `signoff sim` on signoff/sulca.toml or signoff/core.toml, at typical unless a corner is named, with the core extracted and the other blocks and the logic on their schematics.
 
 ## Figures that read zero on a dead output
 The settle figure timed each step as the last exit from a band around its own final level, so an output that never moved settled in 0 ns. The wakeup and drift figures took the difference of two samples of out, so an output stuck anywhere read 0 LSB.
@@ -14,3 +14,7 @@ The worst carry moved from 0.0152 LSB (carry 2) to 0.0154 LSB (carry 12). Every 
 The stability bench held arst high while it described the array as the reference buffer's load at code 512, so vtop, va1 and va2 sat on VBOT. The reset is now open and vtop is held at 0.5 V through 10 GOhm, as in the noise bench.
 With the reset open, va1 and va2 have no DC path, and the operating point failed into ngspice's transient fallback, which left vtop at 0.33 V. A shunt of 100 TOhm on every node (`.option rshunt=1e14`) gives a real operating point with vtop at 0.4995 V.
 The reference buffer's phase margin moved from 68.91 to 69.00 degrees and its unity-gain frequency from 14.72 to 14.73 MHz. The array is small beside the buffer's own VREF decoupling.
+
+## Transistor logic stalls on the vdd12 ramp
+The vdd33-first bench ramps vdd12 under the routed logic as kit cells. With 100 ns steps, ngspice stopped with "timestep too small" at vdd12 between 0.32 V and 0.58 V: at typical with ramps of 2 us, 5 us and 10 us, and at split_cold with ramps of 10 us and 20 us. The runs were `signoff sim` of seq33 and copies of its deck, on this branch and on this branch merged with the level shifters that hold the macro asleep without vdd12. The routed logic alone, without the macro, stopped at the same levels, while a DC sweep of its supply from 0 to 0.6 V passed. Trap integration, reltol 1e-3, gmin 1e-10, itl4 = 100 and a 100 TOhm shunt on every node each left the stop in place.
+The vdd12 ramp now takes 2 us with a PWL point every 10 ns (sim/stimuli/ramp12.spice, written by make_vectors.tcl), so the time step stays at 10 ns through the ramp alone. The logic alone then runs through the ramp at typical and split_cold (57 s and 53 s of analysis), and so does the whole bench on the merged level shifters (99 s at typical, 106 s at split_cold).
