@@ -7,6 +7,16 @@ namespace eval figures {
     variable lsb [expr {0.6 / 1024.0}]
     variable bottom 0.2
     variable span 0.6
+
+    # An output counts as live within 30 mV (5 % of the span) of its code's level, well
+    # outside the untrimmed level error, and a settle step must cover 90 % of its nominal swing.
+    variable live_band 0.03
+    variable least_swing 0.9
+}
+
+# Ideal output level of a code
+proc figures::ideal {code} {
+    return [expr {$figures::bottom + $code * $figures::span / 1024.0}]
 }
 
 # Load a bench table and its clock edges
@@ -34,6 +44,13 @@ proc figures::supply {} {
         error "figures: SIGNOFF_VDD is not set"
     }
     return $::env(SIGNOFF_VDD)
+}
+
+proc figures::supply33 {} {
+    if {![info exists ::env(SIGNOFF_VDDH)]} {
+        error "figures: SIGNOFF_VDDH is not set"
+    }
+    return $::env(SIGNOFF_VDDH)
 }
 
 proc figures::schedule {name} {
@@ -88,8 +105,14 @@ proc figures::settle {folder} {
     set vref [measure::column $table v(xdac.vref)]
 
     set starts {}
+    set codes {}
+    set previous {}
     foreach {time code} [figures::drive settle] {
-        if {$time >= 0.7e-6} { lappend starts $time }
+        if {$time >= 0.7e-6} {
+            lappend starts $time
+            lappend codes [list $previous $code]
+        }
+        set previous $code
     }
 
     set settles {}
@@ -99,6 +122,13 @@ proc figures::settle {folder} {
         set stop [expr {[lindex $starts [expr {$index + 1}]] - 1e-9}]
         set final [measure::average $times $out [expr {$stop - 20e-9}] $stop]
         lassign [figures::window $times $out $start $stop] step_times step_values
+
+        # check the step moved, since a dead output settles at once
+        lassign [lindex $codes $index] from to
+        set initial [measure::average $times $out [expr {$start - 21e-9}] [expr {$start - 1e-9}]]
+        set nominal [expr {$figures::span * ($to - $from) / 1024.0}]
+        measure::check_swing [format "settle step %d to %d at %.2f us" $from $to [expr {1e6 * $start}]] $initial $final $nominal $figures::least_swing
+
         lappend settles [measure::settle_time $step_times $step_values $start $final [expr {0.5 * $figures::lsb}]]
 
         # reference dip below its level before the step
@@ -119,9 +149,12 @@ proc figures::settle {folder} {
     measure::report vref_dip_mv [expr {1e3 * $dip}]
 }
 
-# Major-carry DNL at the output
+# Major-carry DNL and end levels at the output
 proc figures::dnl {folder} {
-    figures::carry_levels $folder dnl v(out)
+    set by_code [figures::carry_levels $folder dnl v(out)]
+    set codes {0 1023}
+    set levels [lmap code $codes {dict get $by_code $code}]
+    measure::report level_error_mv [expr {1e3 * [measure::ideal_error $codes $levels $figures::bottom $figures::span]}]
 }
 
 # Major-carry DNL at the top plate of the core alone
@@ -142,6 +175,7 @@ proc figures::carry_levels {folder name column} {
         incr segment
         measure::report carry${segment}_lsb $error
     }
+    return $by_code
 }
 
 # Tone amplitude at the output for two static codes
@@ -158,15 +192,24 @@ proc figures::spur {folder name frequency} {
     measure::report spur_mv [expr {1e3 * $worst}]
 }
 
+# Code-1023 level at one time against the level at a later one, in LSB
+# Both must sit at the code's level, since a dead output gives two equal samples.
+proc figures::level_change {times out early late} {
+    set expected [figures::ideal 1023]
+    set early_level [measure::value_at $times $out $early]
+    set late_level [measure::value_at $times $out $late]
+    measure::check_level [format "out at %.2f us" [expr {1e6 * $early}]] $early_level $expected $figures::live_band
+    measure::check_level [format "out at %.2f us" [expr {1e6 * $late}]] $late_level $expected $figures::live_band
+    return [expr {($late_level - $early_level) / $figures::lsb}]
+}
+
 # Level 5 us after release against the level after a later line reset
 proc figures::wakeup {folder} {
     lassign [figures::load $folder wakeup] table times
     set out [measure::column $table v(out)]
     set arst [measure::column $table v(arst)]
     set vbot [measure::column $table v(xdac.vbot)]
-    set early [measure::value_at $times $out 5.5e-6]
-    set late [measure::value_at $times $out 7.2e-6]
-    measure::report error_lsb [expr {abs($early - $late) / $figures::lsb}]
+    measure::report error_lsb [expr {abs([figures::level_change $times $out 5.5e-6 7.2e-6])}]
 
     # reference bottom when the wake-up reset opens
     set opening [measure::crossing $times [lmap value $arst {expr {-$value}}] [expr {-0.5 * [figures::supply]}] 1.0e-6]
@@ -174,8 +217,11 @@ proc figures::wakeup {folder} {
     set vbot_final [measure::value_at $times $vbot 7.2e-6]
     measure::report vbot_error_mv [expr {1e3 * abs($vbot_open - $vbot_final)}]
 
-    # both rails asleep again
-    lassign [figures::rails $table $times 9.0e-6 9.5e-6] sleep12 sleep33
+    # both rails asleep again from 1 us after pd rises at 7.5 us
+    # VREF falls below 1 mV about 0.2 us after re-entry at typical, and the window needs it gone.
+    set vref [measure::column $table v(xdac.vref)]
+    measure::check_level "VREF asleep" [measure::highest $times $vref 8.5e-6 9.0e-6] 0.0 1e-3
+    lassign [figures::rails $table $times 8.5e-6 9.0e-6] sleep12 sleep33
     measure::report sleep_ua [expr {1e6 * ($sleep12 + $sleep33)}]
 }
 
@@ -187,8 +233,7 @@ proc figures::drift {folder} {
     set vtop [measure::column $table v(xdac.vtop)]
     set start 0.6e-6
     set stop [expr {$start + 10e-6}]
-    set change [expr {[measure::value_at $times $out $stop] - [measure::value_at $times $out $start]}]
-    measure::report drift_lsb [expr {abs($change) / $figures::lsb}]
+    measure::report drift_lsb [expr {abs([figures::level_change $times $out $start $stop])}]
     set slope [expr {([measure::value_at $times $vtop $stop] - [measure::value_at $times $vtop $start]) / 10e-6}]
     measure::report vtop_slope_v_per_s $slope
 
@@ -207,10 +252,7 @@ proc figures::power {folder} {
     lassign [figures::load $folder power] table times
     lassign [figures::rails $table $times 0.4e-6 1.2e-6] current12 current33
     set logic [figures::logic_power [file join $folder logic_power.log]]
-    if {![info exists ::env(SIGNOFF_VDDH)]} {
-        error "figures: SIGNOFF_VDDH is not set"
-    }
-    set power [expr {[figures::supply] * $current12 + $::env(SIGNOFF_VDDH) * $current33 + $logic}]
+    set power [expr {[figures::supply] * $current12 + [figures::supply33] * $current33 + $logic}]
     measure::report active_mw [expr {1e3 * $power}]
     measure::report supply12_ua [expr {1e6 * $current12}]
     measure::report supply33_ua [expr {1e6 * $current33}]
@@ -317,6 +359,51 @@ proc figures::pdcurrent {folder} {
     measure::report pd33_ua [expr {1e6 * $current33}]
 }
 
+# Supply sequencing with vdd33 first
+# vdd33 is up at 10 us, vdd12 ramps from 20 us to 22 us with pd following it, and the run ends at 32 us.
+proc figures::seq33 {folder} {
+    lassign [figures::load $folder seq33] table times
+    set current [lmap value [measure::column $table i(vsupply33)] {expr {-$value}}]
+    set vdd12 [measure::column $table v(vdd12)]
+    set vdd33 [measure::column $table v(vdd33)]
+    set gate [measure::column $table v(xdac.xcore.xreset_rg)]
+    set out [measure::column $table v(out)]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+
+    # check the rails in each window
+    measure::check_level "vdd12 before its ramp" [measure::highest $times $vdd12 15e-6 20e-6] 0.0 0.01
+    measure::check_level "vdd33 with vdd12 at 0" [measure::value_at $times $vdd33 15e-6] [figures::supply33] 0.05
+    measure::check_level "vdd12 after its ramp" [measure::value_at $times $vdd12 27e-6] [figures::supply] 0.05
+
+    # read the vdd33 current alone, through the vdd12 ramp and asleep
+    measure::report off33_ua [expr {1e6 * abs([measure::average $times $current 15e-6 20e-6])}]
+    measure::report ramp33_peak_ua [expr {1e6 * [measure::highest $times $current 20e-6 22e-6]}]
+    measure::report asleep33_ua [expr {1e6 * abs([measure::average $times $current 27e-6 32e-6])}]
+
+    # take the reset gate's drop below vdd33 and out at their worst over both ramps
+    set drop [lmap rail $vdd33 level $gate {expr {$rail - $level}}]
+    measure::report reset_gate_drop_v [measure::highest $times $drop $first $last]
+    measure::report out_peak_mv [expr {1e3 * [measure::highest $times $out $first $last]}]
+}
+
+# Supply sequencing with vdd12 first
+# vdd33 is up at 8 us, pd is released at 10 us and line_sync falls at 15.75 us.
+proc figures::seq12 {folder} {
+    lassign [figures::load $folder seq12] table times
+    set current [lmap value [measure::column $table i(vsupply33)] {expr {-$value}}]
+    set out [measure::column $table v(out)]
+    measure::check_level "vdd33 before release" [measure::value_at $times [measure::column $table v(vdd33)] 9e-6] [figures::supply33] 0.05
+
+    # check the logic held the macro asleep as vdd33 came up
+    measure::check_level "arst as vdd33 ramps" [measure::value_at $times [measure::column $table v(arst)] 3e-6] [figures::supply] 0.05
+    measure::check_level "aen as vdd33 ramps" [measure::value_at $times [measure::column $table v(aen)] 3e-6] 0.0 0.05
+
+    # compare the level 5 us after release with the level after the line reset
+    measure::report error_lsb [expr {abs([figures::level_change $times $out 15e-6 16.7e-6])}]
+    measure::report asleep33_ua [expr {1e6 * abs([measure::average $times $current 9e-6 10e-6])}]
+}
+
 # Run one bench's figures
 proc figures::main {arguments} {
     lassign $arguments bench folder
@@ -340,6 +427,8 @@ proc figures::main {arguments} {
         stability { figures::stability $folder }
         startup  { figures::startup $folder }
         pdcurrent { figures::pdcurrent $folder }
+        seq33    { figures::seq33 $folder }
+        seq12    { figures::seq12 $folder }
         default  { error "figures: unknown bench '$bench'" }
     }
 }

@@ -100,6 +100,34 @@ test dnl_reports_the_wide_carry {
     near [dict get $result carry5_lsb] 0.3 0.01
     near [dict get $result carry6_lsb] 0.0 0.01
 }
+proc ends_table {path early late} {
+    set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli dnl.vec]]]
+    set rows {}
+    for {set point 0} {$point <= 3650} {incr point} {
+        set time [expr {$point * 1e-9}]
+        set code 0
+        foreach {start value} $starts {
+            if {$time >= $start} { set code $value }
+        }
+        set level [ideal $code]
+        if {$code == 0} { set level [expr {$level + $early}] }
+        if {$code == 1023} { set level [expr {$level + $late}] }
+        lappend rows [list $time $level]
+    }
+    write_table $path {time v(out)} $rows
+}
+test dnl_level_error_takes_the_worse_end {
+    set folder [scratch dnl_ends]
+    ends_table [file join $folder dnl.dat] 3e-3 -5e-3
+    near [dict get [figures dnl $folder] level_error_mv] 5.0 0.001
+    ends_table [file join $folder dnl.dat] -7e-3 2e-3
+    near [dict get [figures dnl $folder] level_error_mv] 7.0 0.001
+}
+test dnl_level_error_of_ideal_levels_is_zero {
+    set folder [scratch dnl_ideal]
+    ends_table [file join $folder dnl.dat] 0.0 0.0
+    near [dict get [figures dnl $folder] level_error_mv] 0.0 0.001
+}
 test carry_reads_the_top_plate {
     set folder [scratch carry]
     carry_table [file join $folder carry.dat] carry v(vtop) 640 -0.2
@@ -133,7 +161,7 @@ test spur_takes_the_larger_window {
 }
 
 # Settle: exponential steps from each vector edge, rising and falling time constants
-proc settle_table {folder rising falling} {
+proc settle_table {folder rising falling {gain 1.0}} {
     set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli settle.vec]]]
     set rows {}
     for {set step 0} {$step <= 17500} {incr step} {
@@ -142,7 +170,7 @@ proc settle_table {folder rising falling} {
         set previous [ideal 0]
         foreach {start code} $starts {
             if {$time >= $start} {
-                set target [ideal $code]
+                set target [expr {[ideal 0] + $gain * ([ideal $code] - [ideal 0])}]
                 set tau [expr {$target > $previous ? $rising : $falling}]
                 set level [expr {$target + ($previous - $target) * exp(-($time - $start) / $tau)}]
                 set previous $target
@@ -216,6 +244,27 @@ test drift_reports_change_and_weighted_current {
     near [dict get $result vtop_slope_v_per_s] -30.0 0.01
 }
 
+test drift_fails_on_a_dead_output {
+    set folder [scratch drift_dead]
+    set rows {}
+    for {set step 0} {$step <= 1100} {incr step} {
+        lappend rows [list [expr {$step * 10e-9}] 0.2 0.2 8e-12 16e-12 64e-12]
+    }
+    write_table [file join $folder drift.dat] {time v(out) v(xdac.vtop) reset_vtop reset_va1 reset_va2} $rows
+    fails {figures drift $folder} "out at 0.60 us is 0.2 V"
+}
+test drift_fails_when_the_level_leaves_its_code {
+    set folder [scratch drift_fall]
+    set rows {}
+    for {set step 0} {$step <= 1100} {incr step} {
+        set time [expr {$step * 10e-9}]
+        # falls 10 mV/us, so it leaves the 30 mV band before the end of the window
+        lappend rows [list $time [expr {0.8 - 1e4 * $time}] 0.8 8e-12 16e-12 64e-12]
+    }
+    write_table [file join $folder drift.dat] {time v(out) v(xdac.vtop) reset_vtop reset_va1 reset_va2} $rows
+    fails {figures drift $folder} "out at 10.60 us"
+}
+
 # Spur: the larger tone in the second window
 test spur_takes_the_larger_window_when_late {
     set folder [scratch spur_late]
@@ -236,6 +285,23 @@ test settle_takes_the_slower_direction {
     set result [figures settle $folder]
     near [dict get $result settle_ns] [expr {4.0 * log(2046.0)}] 0.2
     near [dict get $result fall_ns] [expr {2.0 * log(2046.0)}] 0.2
+}
+
+test settle_fails_on_a_dead_output {
+    set folder [scratch settle_dead]
+    settle_table $folder 3e-9 3e-9 0.0
+    fails {figures settle $folder} "settle step 0 to 1023"
+}
+test settle_fails_on_half_the_swing {
+    set folder [scratch settle_half]
+    settle_table $folder 3e-9 3e-9 0.5
+    fails {figures settle $folder} "of its nominal"
+}
+test settle_passes_a_small_gain_error {
+    set folder [scratch settle_gain]
+    settle_table $folder 3e-9 3e-9 0.95
+    set result [figures settle $folder]
+    near [dict get $result settle_ns] [expr {3.0 * log(2046.0 * 0.95)}] 0.2
 }
 
 # Stability: the worse output loop in either position
@@ -314,6 +380,143 @@ test startup_takes_the_slower_event {
     set folder [scratch startup_release]
     startup_table $folder 50e-9 100e-9
     near [dict get [figures startup $folder] start_us] [expr {0.1 * log(20.0)}] 0.003
+}
+
+# Wake-up: release at 0.5 us, reset open at 4.65 us, line reset, asleep again at 7.5 us
+proc wakeup_table {folder early late {vref_tau 50e-9}} {
+    set rows {}
+    for {set step 0} {$step <= 900} {incr step} {
+        set time [expr {$step * 10e-9}]
+        if {$time < 4.65e-6} {
+            set out 0.2
+        } elseif {$time < 6.5e-6} {
+            set out $early
+        } else {
+            set out $late
+        }
+        set arst [expr {$time < 4.65e-6 || ($time > 6.3e-6 && $time < 6.4e-6) || $time > 7.5e-6 ? 1.2 : 0.0}]
+        set vbot [expr {$time < 5e-6 ? 0.2015 : 0.2}]
+        set vref [expr {$time < 7.5e-6 ? 0.618 : 0.618 * exp(-($time - 7.5e-6) / $vref_tau)}]
+        # 1 mA on vdd33 until 8.4 us, then 1 nA on vdd12 and 2 nA on vdd33
+        set current12 -1e-9
+        set current33 [expr {$time < 8.4e-6 ? -1e-3 : -2e-9}]
+        lappend rows [list $time $out 0.0 $arst $vbot $vref $current12 $current33]
+    }
+    write_table [file join $folder wakeup.dat] {time v(out) v(clk) v(arst) v(xdac.vbot) v(xdac.vref) i(vsupply12) i(vsupply33)} $rows
+}
+test wakeup_compares_release_and_line_reset {
+    set folder [scratch wakeup]
+    wakeup_table $folder [expr {[ideal 1023] - 0.3 * $::lsb}] [ideal 1023]
+    set result [figures wakeup $folder]
+    near [dict get $result error_lsb] 0.3 0.001
+    near [dict get $result vbot_error_mv] 1.5 0.001
+    near [dict get $result sleep_ua] 0.003 1e-6
+    wakeup_table $folder [ideal 1023] [expr {[ideal 1023] - 0.6 * $::lsb}]
+    near [dict get [figures wakeup $folder] error_lsb] 0.6 0.001
+}
+test wakeup_fails_on_a_dead_output {
+    set folder [scratch wakeup_dead]
+    wakeup_table $folder 0.0 0.0
+    fails {figures wakeup $folder} "out at 5.50 us is 0 V"
+}
+test wakeup_checks_each_sample {
+    set folder [scratch wakeup_one]
+    wakeup_table $folder 0.5 [ideal 1023]
+    fails {figures wakeup $folder} "out at 5.50 us is 0.5 V"
+    wakeup_table $folder [ideal 1023] 0.5
+    fails {figures wakeup $folder} "out at 7.20 us is 0.5 V"
+}
+test wakeup_fails_before_vref_has_discharged {
+    set folder [scratch wakeup_vref]
+    wakeup_table $folder [ideal 1023] [ideal 1023] 1e-6
+    fails {figures wakeup $folder} "VREF asleep"
+}
+
+# Sequencing, vdd33 first: rails, a current in each window, a gate dip and an out spike
+proc seq33_table {folder {vdd12_early 0}} {
+    set rows {}
+    for {set step 0} {$step <= 3200} {incr step} {
+        set time [expr {$step * 10e-9}]
+        set vdd33 [expr {$time < 10e-6 ? 3.3 * $time / 10e-6 : 3.3}]
+        set ramp_start [expr {$vdd12_early ? 17e-6 : 20e-6}]
+        set vdd12 [expr {$time < $ramp_start ? 0.0 : min(1.2, 1.2 * ($time - $ramp_start) / 2e-6)}]
+        # 10 uA while vdd33 ramps, 1 uA alone, 3 uA at 21 us, 0.5 uA asleep
+        if {$time < 10e-6} {
+            set current -10e-6
+        } elseif {$time < 20e-6} {
+            set current -1e-6
+        } elseif {abs($time - 21e-6) < 5e-9} {
+            set current -3e-6
+        } elseif {$time < 22e-6} {
+            set current -1e-6
+        } else {
+            set current -0.5e-6
+        }
+        set gate [expr {abs($time - 20.5e-6) < 5e-9 ? $vdd33 - 0.4 : $vdd33 - 0.1}]
+        set out [expr {abs($time - 23e-6) < 5e-9 ? 5e-3 : 1e-3}]
+        lappend rows [list $time $current $vdd33 $vdd12 $gate $out]
+    }
+    write_table [file join $folder seq33.dat] {time i(vsupply33) v(vdd33) v(vdd12) v(xdac.xcore.xreset_rg) v(out)} $rows
+}
+test seq33_reads_each_window {
+    set folder [scratch seq33]
+    seq33_table $folder
+    set result [figures seq33 $folder]
+    near [dict get $result off33_ua] 1.0 0.001
+    near [dict get $result asleep33_ua] 0.5 0.001
+    near [dict get $result ramp33_peak_ua] 3.0 0.001
+    near [dict get $result reset_gate_drop_v] 0.4 0.001
+    near [dict get $result out_peak_mv] 5.0 0.001
+}
+test seq33_fails_when_vdd12_is_not_at_0 {
+    set folder [scratch seq33_early]
+    seq33_table $folder 1
+    fails {figures seq33 $folder} "vdd12 before its ramp"
+}
+test seq33_fails_without_the_reset_gate {
+    set folder [scratch seq33_gate]
+    write_table [file join $folder seq33.dat] {time i(vsupply33) v(vdd33) v(vdd12) v(out)} {{0 0 0 0 0} {32e-6 0 3.3 1.2 0}}
+    fails {figures seq33 $folder} "no column v(xdac.xcore.xreset_rg)"
+}
+
+# Sequencing, vdd12 first: level after release against the level after the line reset
+proc seq12_table {folder early late {asleep 1.2}} {
+    set rows {}
+    for {set step 0} {$step <= 1675} {incr step} {
+        set time [expr {$step * 10e-9}]
+        set vdd33 [expr {$time < 3e-6 ? 0.0 : min(3.3, 3.3 * ($time - 3e-6) / 5e-6)}]
+        if {$time < 14e-6} {
+            set out 0.0
+        } elseif {$time < 15.8e-6} {
+            set out $early
+        } else {
+            set out $late
+        }
+        set current [expr {$time < 10.2e-6 ? -2e-9 : -2e-3}]
+        set arst [expr {$time < 14e-6 ? $asleep : 0.0}]
+        set aen [expr {$time < 10.2e-6 ? 1.2 - $asleep : 1.2}]
+        lappend rows [list $time $out $vdd33 $arst $aen $current]
+    }
+    write_table [file join $folder seq12.dat] {time v(out) v(vdd33) v(arst) v(aen) i(vsupply33)} $rows
+}
+test seq12_compares_release_and_line_reset {
+    set folder [scratch seq12]
+    seq12_table $folder [expr {[ideal 1023] - 0.3 * $::lsb}] [ideal 1023]
+    set result [figures seq12 $folder]
+    near [dict get $result error_lsb] 0.3 0.001
+    near [dict get $result asleep33_ua] 0.002 1e-6
+    seq12_table $folder [expr {[ideal 1023] + 0.7 * $::lsb}] [ideal 1023]
+    near [dict get [figures seq12 $folder] error_lsb] 0.7 0.001
+}
+test seq12_fails_when_the_logic_never_sleeps {
+    set folder [scratch seq12_awake]
+    seq12_table $folder [ideal 1023] [ideal 1023] 0.0
+    fails {figures seq12 $folder} "arst as vdd33 ramps is 0 V"
+}
+test seq12_fails_on_a_dead_output {
+    set folder [scratch seq12_dead]
+    seq12_table $folder 0.0 0.0
+    fails {figures seq12 $folder} "out at 15.00 us is 0 V"
 }
 
 # Missing or unknown input
