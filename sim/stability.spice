@@ -1,9 +1,13 @@
 SULCA stability bench
 
-vsupply12 vdd12 0 {vdd}
-vsupply33 vdd33 0 {vddh}
+* supplies through their source impedance
+vsupply12 vdd12_source 0 {vdd}
+rsupply12 vdd12_source vdd12 0.5
+vsupply33 vdd33_source 0 {vddh}
+rsupply33 vdd33_source vdd33 0.5
 .include sim/include/reference.spice
-venable aen 0 {vdd}
+venable aen_source 0 {vdd}
+renable aen_source aen 1k
 
 * reference loop, broken at fb, loaded by the array at code 512
 xbias_reference vdd33 vdd12 0 aen en33r en33br ibref_r ibout_r bias
@@ -38,12 +42,14 @@ rlsb2 lsb2 0 1k
 rout_ref ibout_r vdd33 100k
 
 * top plate held at its code-512 level with the reset open, as in the noise bench
-* With the reset open va1 and va2 have no DC path, and the operating point fails into
-* ngspice's transient fallback, which leaves vtop near 0.33 V. A 100 TOhm shunt on every
-* node gives a real operating point and adds 10 fA per volt.
 vtop_level vtop_source 0 0.5
 rtop_level vtop_source vtop 10g
-.option rshunt=1e14
+
+* attenuation nodes held at the reset level the same way
+* With the reset open nothing else sets va1 and va2 at DC, and the operating point would
+* fail into ngspice's transient fallback, which leaves vtop near 0.33 V.
+rva1_level vbot xcore.va1 10g
+rva2_level vbot xcore.va2 10g
 
 * output loops at the bottom and top of the range, broken at fb
 xbias_low vdd33 vdd12 0 aen en33l en33bl ibref_l ibout_l bias

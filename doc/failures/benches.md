@@ -12,7 +12,7 @@ The worst carry moved from 0.0152 LSB (carry 2) to 0.0154 LSB (carry 12). Every 
 
 ## Stability bench with the array reset closed
 The stability bench held arst high while it described the array as the reference buffer's load at code 512, so vtop, va1 and va2 sat on VBOT. The reset is now open and vtop is held at 0.5 V through 10 GOhm, as in the noise bench.
-With the reset open, va1 and va2 have no DC path, and the operating point failed into ngspice's transient fallback, which left vtop at 0.33 V. A shunt of 100 TOhm on every node (`.option rshunt=1e14`) gives a real operating point with vtop at 0.4995 V.
+With the reset open, va1 and va2 have no DC path, and the operating point failed into ngspice's transient fallback, which left vtop at 0.33 V. A shunt of 100 TOhm on every node (`.option rshunt=1e14`) gave a real operating point with vtop at 0.4995 V. It was replaced by 10 GOhm from VBOT to va1 and to va2, as in the noise bench, which gives the same figures at typical (refbuf 68.99 deg, outbuf 68.43 deg) with a real operating point and changes no other node. The bench's supplies and enable now come through 0.5 Ohm and 1 kOhm like the other benches.
 The reference buffer's phase margin moved from 68.91 to 69.00 degrees and its unity-gain frequency from 14.72 to 14.73 MHz. The array is small beside the buffer's own VREF decoupling.
 
 ## Transistor logic stalls on the vdd12 ramp
