@@ -177,3 +177,127 @@ sequence with a 0.25 ns step).
        499 s for 0.25 ns. With the extracted core the CI run of commit e687223 gave
        37.7 ns at slow_hot.
      - ``settle`` bench
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landed macro (drawn core, model, logic with its flow, datasheet) was reviewed from its
+netlists, schematics, layout script, testbenches, model and constraints, a clean-clone CI
+run, and one extra deck on a copy with the buffers, bias and reset cell on their
+schematics and vdd33 ramped while vdd12 stayed off. The plan for the chip's edges, the
+drawn blocks and the hard macro was then read against the landed design, which gave rows
+25 to 28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - With vdd33 ramped and vdd12 at 0, en33 settled at 2.84 V, the bias and both
+       buffers started, VREF reached 0.618 V, the array reset was open and vdd33 drew
+       0.96 mA (typical, schematic). Both 3.3 V level shifters took their only
+       pull-downs from the 1.2 V domain, so without vdd12 their state was left to leakage
+       and mismatch.
+     - serious
+     - A 0.15 um x 14 um hv NMOS with its gate on vdd33 sinks the latch node that is low
+       in sleep (ML11 on latch_a in the bias, MN3 on lsa in the reset cell). Asleep the
+       node is at 0 V and the sink carries nothing. Awake it carries 5.6 uA per shifter
+       at typical and leaves the awake state no DC solution without vdd12, so the macro
+       powers up asleep with the reset closed and out pulled down. The datasheet states
+       the power-up order.
+     - ``seq33`` at every corner, project rows ``sequence_vdd33_alone`` and
+       ``sequence_vdd33_asleep`` (2 uA); ``wakeup`` at split_cold
+   * - 18
+     - No row held the return to sleep, and pd_current starts asleep from the operating
+       point at fast_hot only. The settle, wakeup and drift figures read zero on a dead
+       output.
+     - serious
+     - ``wakeup`` takes the sleep current once VREF is below 1 mV after re-entry (0.2 us
+       at typical) and fails if it is not. Each settle step must cover 90 % of its
+       nominal swing, and the wakeup, drift and seq12 samples must sit within 30 mV of
+       the code-1023 level, or the figure stops with an error.
+     - Project row ``sleep_reentry`` (2 uA) at every corner; the tests of the figures
+       with dead-output cases
+   * - 19
+     - The constraints gave every input one delay of 10 ns for min and max, so hold at
+       code[9:0] was timed as if code changed 10 ns after clk, while clk reaches the
+       input flops about 1 ns late through the NOR, the clock gate and the tree. The
+       datasheet gave no setup, hold or insertion delay.
+     - serious
+     - code[9:0] has a maximum input delay of 30 ns and a minimum of 1.5 ns, the hold
+       time that the datasheet asks of the chip. With a minimum of 0 the hold misses
+       were 1.01 ns at slow and 0.40 ns at fast. The datasheet has a timing table from
+       the flow's reports.
+     - ``flow`` bench prints the setup and hold slack of code at slow and fast, rows
+       ``flow_setup_slack`` and ``flow_hold_slack``
+   * - 20
+     - The untrimmed level error (12 mV) was judged on nominal devices only, while the
+       output buffer's pair and sinks give about 2.8 mV sigma at the output.
+     - moderate
+     - ``dnl`` prints the level error of codes 0 and 1023 in every sample.
+     - Project row ``level_error_mismatch`` (12 mV, 30 samples)
+   * - 21
+     - The core's carry bench fed VREF and VBOT from ideal sources through 90 Ohm and
+       3.3 kOhm. The stability bench held the array reset closed while it described the
+       array as the reference buffer's load at code 512.
+     - minor
+     - The carry bench is fed by the reference buffer and bias on their schematics, with
+       VREFIN through its bench impedance. The stability bench opens the reset and holds
+       vtop at 0.5 V and va1 and va2 at VBOT through 10 GOhm each.
+     - ``carry`` (signoff/core.toml) and ``stability``
+   * - 22
+     - A clean clone of the landed main took 23.4 minutes on a quiet 8-core machine, and
+       the sequencing benches, three extracted blocks and the extracted macro add to it.
+     - moderate (schedule)
+     - See the CI wall time below.
+     - CI prints each run's analysis CPU seconds and the ten costliest runs
+   * - 24
+     - The function, wakeup and noise benches reached their operating point only by
+       ngspice's transient fallback, which leaves a bistable node wherever it falls.
+     - moderate
+     - In the noise bench va1 and va2 had no DC path with the reset open, and they are
+       now held at VBOT through 10 GOhm. In power-down the output buffer's zl, zr and xl
+       and its tail island floated at -40 C, and the reference buffer's nbias had no
+       current. Four PMOS switches on en33 tie zl, zr, xl and tail to vdd33, and one
+       NMOS ties nbias to vss.
+     - ``function``, ``wakeup`` and ``noise`` at every corner with no fallback note
+   * - 25
+     - Hold delay on the code pins would sit on the code bus and switch with it while the
+       macro sleeps (0.13 to 0.26 uA a cell at fast_hot against 0.40 uA of margin).
+     - serious
+     - No cell on the code pin nets (the flow marks them do-not-touch), and the chip
+       gives the 1.5 ns hold time. Delay cells behind kit AND gates held by sleep were
+       tried first and gave 2.076 uA at fast_hot by their leakage.
+     - ``pdcurrent`` at fast_hot on the new routed netlist
+   * - 26
+     - The reset cell's level shifter sits inside the drawn core beside va1 and va2, so a
+       schematic change alone fails the core's LVS and moving the cell moves the va
+       routes that Catt1 and Catt2 are sized to.
+     - serious
+     - The sink MN3 is drawn west of the reset cell, away from the va1 and va2 pins.
+       The wiring on va1 and va2 is unchanged to 0.001 fF (15.413 fF and 32.301 fF, or
+       14.337 fF and 31.543 fF without Cx), so Catt1, Catt2 and VREFIN stand.
+     - signoff/core.toml (drc, lvs, pex, ``dnl_major_carry`` and
+       ``carry_systematic_core``)
+   * - 27
+     - pd is a 1.2 V pin, so "pd high until both rails are in range" cannot hold while
+       vdd33 comes first, and the hazard is the vdd12 ramp that follows, with aen and
+       arst from flops in unknown states.
+     - moderate
+     - The datasheet rule is pd high, or rst_n low, from the moment vdd12 rises until
+       both rails are in range. The vdd33-first bench goes on through a vdd12 ramp with
+       pd following it and the routed logic as kit cells.
+     - ``seq33`` (vdd33 current through both ramps, its peak during the vdd12 ramp)
+   * - 28
+     - A minimum input delay of 0 on pd, rst_n and line_sync would time them as
+       synchronous, add hold cells on the clock-stop and reset nets, and give a Liberty
+       arcs that the chip can neither meet nor needs.
+     - moderate
+     - pd, rst_n and line_sync are false paths in the constraints, with the reason, and
+       the datasheet gives their shortest pulse instead.
+     - ``flow`` bench; the datasheet's timing table
