@@ -226,4 +226,111 @@ test pin_events_follow_crossings {
     if {[lindex $rows 3] ne "drive 3.5000 1 1 4 0 0"} { error "fourth row [lindex $rows 3]" }
 }
 
+# Agreement run: a table of the sequence at the decoded pins
+# The output moves to each code's level 0.5 ns after its start, as the array would.
+proc agree_table {levels {stop 1.9e-6}} {
+    set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli agree.vec]]]
+    set times {0.0}
+    set out {0.2}
+    foreach {start code} $starts {next -} [concat [lrange $starts 2 end] 2e-6 0] {
+        set level [dict get $levels $code]
+        foreach time [list [expr {$start + 0.5e-9}] [expr {$next - 0.2e-9}]] {
+            if {$time > $stop} break
+            lappend times $time
+            lappend out $level
+        }
+    }
+    lappend times $stop
+    lappend out [lindex $out end]
+    return [dict create time $times v(out) $out]
+}
+
+proc ideal_levels {} {
+    set levels [dict create]
+    for {set code 0} {$code < 1024} {incr code} { dict set levels $code [expr {0.2 + $code * 0.6 / 1024.0}] }
+    return $levels
+}
+
+test agree_vectors_hold_the_function_codes {
+    set function {}
+    foreach {time code} [measure::read_codes [file join $root sim stimuli function.vec]] {
+        if {$time >= 5.0e-6} { lappend function $code }
+    }
+    set agree {}
+    foreach {time code} [lrange [measure::open_codes [measure::read_drive [file join $root sim stimuli agree.vec]]] 2 end] {
+        lappend agree $code
+    }
+    if {$agree ne $function} { error "agree codes $agree, function codes $function" }
+}
+test agree_deck_saves_every_pin {
+    set channel [open [file join $root sim model agree.spice] r]
+    set text [string map {"\n+" " "} [read $channel]]
+    close $channel
+    foreach command {save wrdata} {
+        if {![regexp -line "^$command (.*)\$" $text -> line]} { error "no $command line" }
+        foreach name [concat out [bench::pin_names]] {
+            if {[lsearch -exact $line v($name)] < 0} { error "$command lacks v($name)" }
+        }
+    }
+}
+test agree_levels_read_before_each_code {
+    set schedule [measure::read_drive [file join $root sim stimuli agree.vec]]
+    lassign [bench::agree_levels [agree_table [ideal_levels]] $schedule] codes levels samples
+    if {[llength $codes] != 32} { error "got [llength $codes] codes" }
+    if {[lrange $codes 0 3] ne {0 1023 512 0} || [lindex $codes end] ne 1022} { error "codes $codes" }
+    foreach code $codes level $levels { near $level [expr {0.2 + $code * 0.6 / 1024.0}] 1e-12 }
+    # code 0 from 0.3 us, 1023 from 0.35 us, each read 1 ns before the next
+    near [lindex $samples 0] 0.349e-6 1e-15
+    near [lindex $samples 1] 0.399e-6 1e-15
+    near [lindex $samples end] 1.899e-6 1e-15
+}
+test agree_levels_short_run_fails {
+    set schedule [measure::read_drive [file join $root sim stimuli agree.vec]]
+    fails {bench::agree_levels [agree_table [ideal_levels] 1.5e-6] $schedule} "outside"
+}
+test agree_levels_without_output_fails {
+    set schedule [measure::read_drive [file join $root sim stimuli agree.vec]]
+    set table [agree_table [ideal_levels]]
+    dict set table v(vtop) [dict get $table v(out)]
+    dict unset table v(out)
+    fails {bench::agree_levels $table $schedule} "no column v(out)"
+}
+test agree_levels_short_schedule_fails {
+    set schedule {0 0 1 0.2e-6 0 0 0.3e-6 1023 0 0.35e-6 0 0}
+    fails {bench::agree_levels [agree_table [ideal_levels]] $schedule} "expected 32"
+}
+test agree_missing_run_fails {
+    fails {bench::compare [file join $root build tests no_such_agree]} "no table"
+}
+test pin_events_move_by_the_lead {
+    set table [dict create time {0 1e-9 2e-9}]
+    foreach name [bench::pin_names] { dict set table v($name) {0 0 0} }
+    dict set table v(aen) {1.2 1.2 1.2}
+    dict set table v(arst) {1.2 0 0}
+    set rows [bench::pin_events $table 0.6 5000.0]
+    if {[lindex $rows 0] ne "drive 0.0000 1 1 0 0 0"} { error "first row [lindex $rows 0]" }
+    if {[lindex $rows 1] ne "drive 5000.5000 1 0 0 0 0"} { error "second row [lindex $rows 1]" }
+}
+test replay_keeps_time_order {
+    set pins {{drive 0.0000 1 1 0 0 0} {drive 5200.0750 1 0 0 0 0} {drive 5350.0750 1 0 32767 7 7}}
+    set rows [bench::replay $pins {0.349e-6 0.399e-6} 5000.0]
+    set expected {{drive 0.0000 1 1 0 0 0} {drive 5200.0750 1 0 0 0 0} {sample 5349.0000} {drive 5350.0750 1 0 32767 7 7} {sample 5399.0000}}
+    if {$rows ne $expected} { error "rows $rows" }
+}
+test differences_take_the_worst_either_way {
+    set lsb [expr {0.6 / 1024.0}]
+    # larger error first, then last, and of either sign
+    set result [bench::differences {5 900 300} {0.3 0.7 0.5} [list [expr {0.3 - 0.25 * $lsb}] [expr {0.7 + 0.1 * $lsb}] [expr {0.5 + 0.05 * $lsb}]]]
+    near [dict get $result worst] 0.25 1e-9
+    near [dict get $result code] 5 0
+    near [dict get $result mean] [expr {-0.1 / 3.0}] 1e-9
+    set result [bench::differences {300 900 5} {0.5 0.7 0.3} [list [expr {0.5 + 0.05 * $lsb}] [expr {0.7 + 0.1 * $lsb}] [expr {0.3 + 0.25 * $lsb}]]]
+    near [dict get $result worst] 0.25 1e-9
+    near [dict get $result code] 5 0
+    near [dict get $result mean] [expr {0.4 / 3.0}] 1e-9
+}
+test differences_of_unequal_counts_fail {
+    fails {bench::differences {1 2} {0.3 0.4} {0.3}} "model levels"
+}
+
 finish

@@ -15,6 +15,13 @@ namespace eval bench {
     variable wake_ns 100.0
     variable open_ns 4100.0
     variable start_ns 4200.0
+
+    # The agreement run reads 32 levels, each 1 ns before the next code. The model's VREF
+    # rises from 0 with ref_wake_tau (0.35 us) while the transistors start awake at their
+    # operating point, so the model gets the pins 5 us late, awake and in reset until then.
+    variable agree_count 32
+    variable guard 1e-9
+    variable lead_ns 5000.0
 }
 
 proc bench::progress {text} {
@@ -294,45 +301,6 @@ proc bench::linearity {folder} {
     measure::report dnl_code $dnl_code
 }
 
-# Transistor run of the function sequence, with the decoded pins saved
-proc bench::function_deck {folder} {
-    set logic [file join $::root build logic sulca_logic.vvp]
-    if {![file exists $logic]} {
-        error "model: $logic is missing; run make build first"
-    }
-    # ngspice lowers the case of the sim_args path, so the logic is linked beside the deck
-    set link [file join $folder cosim_logic.vvp]
-    file delete $link
-    file link -symbolic $link $logic
-
-    set channel [open [file join $::root sim function.spice] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set pins [bench::pin_vectors]
-    set text [list [lindex $lines 0] ".include \"[bench::environment SIGNOFF_HEADER]\"" ".include \"[bench::environment SIGNOFF_NETLIST]\""]
-    set found [dict create logic 0 save 0 wrdata 0]
-    foreach line [lrange $lines 1 end] {
-        if {[regsub {sim_args=\["[^"]*sulca_logic\.vvp"\]} $line {sim_args=["./cosim_logic.vvp"]} line]} {
-            dict incr found logic
-        } elseif {[regexp {^save v\(out\) v\(clk\)$} $line]} {
-            set line "save v(out) v(clk) $pins"
-            dict incr found save
-        } elseif {[regexp {^wrdata function\.dat v\(out\) v\(clk\)$} $line]} {
-            set line "wrdata function.dat v(out) v(clk) $pins"
-            dict incr found wrdata
-        }
-        lappend text $line
-    }
-    dict for {part count} $found {
-        if {$count != 1} {
-            error "model: sim/function.spice has $count '$part' lines where 1 was expected"
-        }
-    }
-    set channel [open [file join $folder function.sp] w]
-    puts $channel [join $text \n]
-    close $channel
-}
-
 proc bench::pin_names {} {
     set names {aen arst}
     for {set unit 0} {$unit < 15} {incr unit} { lappend names therm$unit }
@@ -342,13 +310,10 @@ proc bench::pin_names {} {
     return $names
 }
 
-proc bench::pin_vectors {} {
-    return [join [lmap name [bench::pin_names] { string cat v( $name ) }] " "]
-}
-
 # Decoded pin events of the transistor run, as model stimulus rows
-# Each pin switches where it crosses half the supply, and every crossing gives a row.
-proc bench::pin_events {table threshold} {
+# Each pin switches where it crosses half the supply, and every crossing gives a row, moved on
+# by the lead. The first row holds the pins at time 0.
+proc bench::pin_events {table threshold {lead_ns 0.0}} {
     set times [measure::column $table time]
     set events {}
     set state [dict create]
@@ -373,7 +338,7 @@ proc bench::pin_events {table threshold} {
     foreach event [lsort -real -index 0 $events] {
         lassign $event time name level
         dict set state $name $level
-        lappend rows [bench::pin_row [expr {1e9 * $time}] $state]
+        lappend rows [bench::pin_row [expr {1e9 * $time + $lead_ns}] $state]
     }
     return $rows
 }
@@ -388,66 +353,93 @@ proc bench::pin_row {time_ns state} {
     return [format "drive %.4f %d %d %d %d %d" $time_ns [dict get $state aen] [dict get $state arst] $therm $mid $lsb]
 }
 
-# Worst difference of settled levels between the transistors and the model
-proc bench::agree {folder} {
-    bench::function_deck $folder
-    bench::ngspice $folder function
-    bench::compare $folder
-}
-
-proc bench::compare {folder} {
-    set table [measure::read_table [file join $folder function.dat]]
+# Settled levels of the agreement run, each read 1 ns before the next code arrives
+# Returns the codes, the levels and the sample times of the sequence, without the row that
+# releases the reset.
+proc bench::agree_levels {table schedule} {
     set times [measure::column $table time]
     set out [measure::column $table v(out)]
-    set threshold [expr {0.5 * [bench::environment SIGNOFF_VDD]}]
-    set edges [measure::rising_edges $times [measure::column $table v(clk)] $threshold]
-    set schedule [measure::read_codes [file join $::root sim stimuli function.vec]]
-
-    # sample where the function figures read their levels
-    set guard 1e-9
-    set from 5.0e-6
-    set levels [measure::settled_levels $schedule $edges $times $out $guard $from]
-    set starts {}
-    foreach {time code} $schedule { lappend starts [measure::array_edge $edges $time] }
-    set sample_times {}
-    for {set index 0} {$index < [llength $starts] - 1} {incr index} {
-        if {[lindex $starts $index] < $from} continue
-        lappend sample_times [expr {[lindex $starts [expr {$index + 1}]] - $guard}]
+    set starts [measure::open_codes $schedule]
+    if {[llength $starts] < 4} {
+        error "model: the agreement schedule has no code after the release"
     }
-    if {[llength $sample_times] != [llength $levels] / 3 || [llength $sample_times] != 32} {
-        error "model: function sequence has [llength $sample_times] levels, expected 32"
+    set first [lindex $starts 2]
+    set codes {}
+    set levels {}
+    foreach {code start level} [measure::levels $starts $times $out $bench::guard $first] {
+        lappend codes $code
+        lappend levels $level
     }
+    set samples {}
+    foreach {time code} [lrange $starts 4 end] {
+        lappend samples [expr {$time - $bench::guard}]
+    }
+    if {[llength $codes] != $bench::agree_count} {
+        error "model: the agreement run has [llength $codes] levels, expected $bench::agree_count"
+    }
+    return [list $codes $levels $samples]
+}
 
-    # replay the pins and the sample instants in time order
+# Model stimulus: the pins and the sample instants of the transistor run, in time order
+proc bench::replay {pin_rows samples lead_ns} {
     set rows {}
-    foreach row [bench::pin_events $table $threshold] { lappend rows [list [lindex $row 1] $row] }
-    foreach time $sample_times {
-        set time_ns [expr {1e9 * $time}]
+    foreach row $pin_rows { lappend rows [list [lindex $row 1] $row] }
+    foreach time $samples {
+        set time_ns [expr {1e9 * $time + $lead_ns}]
         lappend rows [list $time_ns [format "sample %.4f" $time_ns]]
     }
-    set channel [open [file join $folder function.stimulus] w]
-    foreach row [lsort -real -index 0 $rows] { puts $channel [lindex $row 1] }
-    close $channel
-    set model [bench::run_model $folder function]
+    return [lmap row [lsort -real -index 0 $rows] { lindex $row 1 }]
+}
 
+# Worst and mean difference of the model from the transistors, in LSB
+proc bench::differences {codes levels values} {
+    if {[llength $values] != [llength $levels] || [llength $codes] != [llength $levels]} {
+        error "model: [llength $values] model levels against [llength $levels] transistor levels"
+    }
     set worst 0.0
-    set worst_code 0
+    set worst_code [lindex $codes 0]
     set sum 0.0
-    set channel [open [file join $folder agree.txt] w]
-    puts $channel "code transistors_v model_v difference_lsb"
-    foreach {code start level} $levels value $model {
+    set rows {}
+    foreach code $codes level $levels value $values {
         set difference [expr {($value - $level) / $bench::lsb}]
-        puts $channel [format "%d %.9f %.9f %.4f" $code $level $value $difference]
+        lappend rows [list $code $level $value $difference]
         set sum [expr {$sum + $difference}]
         if {abs($difference) > abs($worst)} {
             set worst $difference
             set worst_code $code
         }
     }
+    return [dict create worst [expr {abs($worst)}] code $worst_code mean [expr {$sum / [llength $codes]}] rows $rows]
+}
+
+# Worst difference of settled levels between the transistors and the model
+proc bench::agree {folder} {
+    bench::spice $folder agree
+    bench::compare $folder
+}
+
+proc bench::compare {folder} {
+    set table [measure::read_table [file join $folder agree.dat]]
+    set schedule [measure::read_drive [file join $::root sim stimuli agree.vec]]
+    lassign [bench::agree_levels $table $schedule] codes levels samples
+    set threshold [expr {0.5 * [bench::environment SIGNOFF_VDD]}]
+    set pins [bench::pin_events $table $threshold $bench::lead_ns]
+
+    set channel [open [file join $folder agree.stimulus] w]
+    puts $channel [join [bench::replay $pins $samples $bench::lead_ns] \n]
     close $channel
-    measure::report agree_lsb [expr {abs($worst)}]
-    measure::report agree_code $worst_code
-    measure::report agree_mean_lsb [expr {$sum / 32.0}]
+    set values [bench::run_model $folder agree]
+
+    set result [bench::differences $codes $levels $values]
+    set channel [open [file join $folder agree.txt] w]
+    puts $channel "code transistors_v model_v difference_lsb"
+    foreach row [dict get $result rows] {
+        puts $channel [format "%d %.9f %.9f %.4f" {*}$row]
+    }
+    close $channel
+    measure::report agree_lsb [dict get $result worst]
+    measure::report agree_code [dict get $result code]
+    measure::report agree_mean_lsb [dict get $result mean]
 }
 
 proc bench::main {arguments} {

@@ -148,6 +148,9 @@ set function_codes {0 1023 512 0 511 1023 513 256 768 64 960 127 128 895 896 341
     682 5 1018 300 700 511 512 100 900 31 32 992 640 383 1 1022 0}
 write_vectors function 5.0e-6 50e-9 $function_codes
 
+# The same sequence at the decoded pins, for the model's agreement run
+write_drive agree 0.2e-6 0.3e-6 50e-9 $function_codes
+
 # Full-scale and mid-scale steps
 write_drive settle 0.2e-6 0.5e-6 200e-9 {0 1023 0 512 1023 512 0}
 
