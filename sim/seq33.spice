@@ -1,5 +1,11 @@
 SULCA supply sequencing bench, vdd33 first
 
+* Let Sparse take pivots down to 1e-18
+* With vdd12 at 0 the routed logic's nodes are held by leakage alone, and at slow_cold some
+* pivots fall below the default of 1e-13. Sparse then reorders the matrix around them, and
+* the fill-in makes every later factorisation about 200 times slower.
+.option pivtol=1e-18
+
 .include sim/include/bench.spice
 .include build/logic/sulca_logic_routed.spice
 .include spice/sulca.spice
