@@ -36,7 +36,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vtop)
-tran 0.1n 2.0u 0 5n
+* The last level is read 1 ns before the closing code at 1.9 us, so the run stops there.
+tran 0.1n 1.9u 0 5n
 wrdata carry.dat v(vtop)
 rusage time
 .endc

@@ -19,7 +19,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 0.1n 3.65u 0 5n
+* The last level is read 1 ns before the closing code at 2.86 us, so the run stops there.
+tran 0.1n 2.86u 0 5n
 wrdata dnl.dat v(out)
 rusage time
 .endc

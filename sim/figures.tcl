@@ -98,21 +98,24 @@ proc figures::function {folder} {
 }
 
 # Settling of full-scale and mid-scale steps
-# The sequence is 0, 1023, 0, 512, 1023, 512, each held 200 ns from the vector edge.
+# After the reset opens on code 0, the sequence is 1023, 0, 512, 1023, 512, each timed from
+# its vector edge, and a last code closes it.
 proc figures::settle {folder} {
     lassign [figures::load $folder settle] table times
     set out [measure::column $table v(out)]
     set vref [measure::column $table v(xdac.vref)]
 
+    set drive [figures::drive settle]
     set starts {}
     set codes {}
-    set previous {}
-    foreach {time code} [figures::drive settle] {
-        if {$time >= 0.7e-6} {
-            lappend starts $time
-            lappend codes [list $previous $code]
-        }
+    set previous [lindex $drive 1]
+    foreach {time code} [lrange $drive 2 end] {
+        lappend starts $time
+        lappend codes [list $previous $code]
         set previous $code
+    }
+    if {[llength $starts] != 6} {
+        error "figures: settle sequence has [llength $starts] steps, expected 6"
     }
 
     set settles {}
@@ -185,7 +188,14 @@ proc figures::spur {folder name frequency} {
     set worst 0.0
     foreach {label start} {512 0.4e-6 1023 2.6e-6} {
         set periods [expr {int(round(2.0e-6 * $frequency))}]
-        set amplitude [measure::lockin $times $out $frequency $start $periods]
+
+        # remove the window's mean before the lock-in
+        # The trapezoid rule leaks the 0.5 to 0.8 V level into the tone wherever the time step
+        # changes in the window, as at the short last step of a run that ends with the window.
+        set stop [expr {$start + $periods / double($frequency)}]
+        set mean [measure::average $times $out $start $stop]
+        set tone [lmap value $out {expr {$value - $mean}}]
+        set amplitude [measure::lockin $times $tone $frequency $start $periods]
         measure::report spur_code${label}_mv [expr {1e3 * $amplitude}]
         set worst [expr {max($worst, $amplitude)}]
     }

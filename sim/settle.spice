@@ -20,7 +20,8 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(xdac.vref)
 * The step is bounded at 0.5 ns, so the settling tail is resolved to 1/80 of the 40 ns limit.
-tran 0.1n 1.75u 0 0.5n
+* The last step is read up to the closing code at 0.9 us, so the run stops there.
+tran 0.1n 0.9u 0 0.5n
 wrdata settle.dat v(out) v(xdac.vref)
 rusage time
 .endc

@@ -160,6 +160,28 @@ test spur_takes_the_larger_window {
     near [dict get $result spur_code1023_mv] 0.1 0.002
 }
 
+# Spur: tones of 2 uV and 1 uV on the code levels, in 5 ns steps with a short last one at 4.6 us
+proc spur_grid_table {folder} {
+    set rows {}
+    set time 0.0
+    while {$time < 4.6e-6} {
+        set level [expr {$time < 2.5e-6 ? [ideal 512] : [ideal 1023]}]
+        set amplitude [expr {$time < 2.5e-6 ? 2e-6 : 1e-6}]
+        lappend rows [list $time [expr {$level + $amplitude * sin(2 * $::pi * 5e6 * $time)}]]
+        set time [expr {$time + 5.0017e-9}]
+    }
+    lappend rows [list 4.6e-6 [expr {[ideal 1023] + 1e-6 * sin(2 * $::pi * 5e6 * 4.6e-6)}]]
+    write_table [file join $folder spur12.dat] {time v(out)} $rows
+}
+test spur_ignores_the_level_on_an_uneven_grid {
+    set folder [scratch spur_grid]
+    spur_grid_table $folder
+    set result [figures spur12 $folder]
+    near [dict get $result spur_code512_mv] 0.002 0.00002
+    near [dict get $result spur_code1023_mv] 0.001 0.00002
+    near [dict get $result spur_mv] 0.002 0.00002
+}
+
 # Settle: exponential steps from each vector edge, rising and falling time constants
 proc settle_table {folder rising falling {gain 1.0}} {
     set starts [measure::open_codes [measure::read_drive [file join $::root sim stimuli settle.vec]]]

@@ -151,8 +151,11 @@ write_vectors function 5.0e-6 50e-9 $function_codes
 # The same sequence at the decoded pins, for the model's agreement run
 write_drive agree 0.2e-6 0.3e-6 50e-9 $function_codes
 
-# Full-scale and mid-scale steps
-write_drive settle 0.2e-6 0.5e-6 200e-9 {0 1023 0 512 1023 512 0}
+# Full-scale and mid-scale steps, each held 120 ns
+# The figures take each final level from the last 20 ns of its slot. In the settle run at
+# slow_hot, the slowest corner, every settling time came within 0.01 ns of its value with
+# 200 ns slots (extracted core with schematic bias and buffers, commit f588360).
+write_drive settle 0.2e-6 0.3e-6 120e-9 {1023 0 512 1023 512 0}
 
 # Major carries in rising order
 set carry_codes {0}
@@ -160,14 +163,18 @@ for {set segment 1} {$segment <= 15} {incr segment} {
     lappend carry_codes [expr {64 * $segment - 1}] [expr {64 * $segment}]
 }
 lappend carry_codes 1023 0
-write_drive dnl 0.2e-6 0.3e-6 100e-9 $carry_codes
 
-# The same carries at the core alone, whose top plate settles within a few ns
+# Hold each carry code 80 ns at the output
+# Each level is read 1 ns before the next code. In the dnl run at slow_hot, the slowest corner,
+# every level sat within 1.5 uV of its value 20 ns later (100 ns slots, extracted core with
+# schematic bias and buffers, commit f588360).
+write_drive dnl 0.2e-6 0.3e-6 80e-9 $carry_codes
+
+# Hold the same carries 50 ns at the top plate of the core alone
 write_drive carry 0.2e-6 0.3e-6 50e-9 $carry_codes
 
-
 # Two static codes for the supply tones
-write_drive spur 0.2e-6 0.3e-6 2.2e-6 {512 1023 0}
+write_drive spur 0.2e-6 0.3e-6 2.2e-6 {512 1023}
 
 # Code 1023 from the start, for the logic
 write_vectors wake 1.0e-6 100e-6 {1023 1023} 1023
