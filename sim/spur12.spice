@@ -19,7 +19,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 0.1n 4.75u 0 5n
+* The code-1023 window ends at 4.6 us, so the run stops there.
+tran 0.1n 4.6u 0 5n
 wrdata spur12.dat v(out)
 rusage time
 .endc
