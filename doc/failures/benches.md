@@ -18,3 +18,8 @@ The reference buffer's phase margin moved from 68.91 to 69.00 degrees and its un
 ## Transistor logic stalls on the vdd12 ramp
 The vdd33-first bench ramps vdd12 under the routed logic as kit cells. With 100 ns steps, ngspice stopped with "timestep too small" at vdd12 between 0.32 V and 0.58 V: at typical with ramps of 2 us, 5 us and 10 us, and at split_cold with ramps of 10 us and 20 us. The runs were `signoff sim` of seq33 and copies of its deck, on this branch and on this branch merged with the level shifters that hold the macro asleep without vdd12. The routed logic alone, without the macro, stopped at the same levels, while a DC sweep of its supply from 0 to 0.6 V passed. Trap integration, reltol 1e-3, gmin 1e-10, itl4 = 100 and a 100 TOhm shunt on every node each left the stop in place.
 The vdd12 ramp now takes 2 us with a PWL point every 10 ns (sim/stimuli/ramp12.spice, written by make_vectors.tcl), so the time step stays at 10 ns through the ramp alone. The logic alone then runs through the ramp at typical and split_cold (57 s and 53 s of analysis), and so does the whole bench on the merged level shifters (99 s at typical, 106 s at split_cold).
+The stop is not the pivot threshold that made this bench slow at slow_cold (CI run time, section "Pivots below pivtol in the vdd33-first bench"). With pivots down to 1e-15 allowed, a plain 2 us ramp still stopped between 20.56 us and 20.85 us at typical, split_cold and slow_cold, so the 10 ns points stay.
+
+## Supply tone read from the output level
+The supply-tone figures take a lock-in of out over whole periods, by the trapezoid rule on ngspice's own timepoints. Where the time step changes inside the window, the rule leaks the 0.5 to 0.8 V output level into the tone. Once spur12 stopped at the end of its code-1023 window (4.6 us), its last step was shortened, and the code-1023 tone at typical read 1.32 uV from a waveform that equals, point for point, the one that gave 0.58 uV in a run to 4.75 us.
+The figures now remove the window's mean before the lock-in. The same two runs then give 0.576 uV, and spur33 at typical 149.84 uV in both. A test holds tones of 2 uV and 1 uV on the code levels, sampled in uneven steps with a short last one, and the lock-in without the mean removed misses it by a factor of 3.9.
