@@ -86,11 +86,9 @@ The core deck takes about 26 s of CPU and the buffer deck about 11 s at typical.
 | Bench | Row | What it does | Figures |
 |---|---|---|---|
 | sfdr | sfdr, sfdr_stretch | 4096 codes of a -1 dBFS tone of 205 cycles (1.00098 MHz at 20 MS/s, 205 is odd and so coprime with 4096), one code per 50 ns, decoded to the pins, after 256 codes of the same record. Each code is sampled 10 ps before the next one arrives, as a downstream sampler sees it. `lib/spectrum.tcl` takes the FFT and the worst spur of all bins but DC and the tone, and rejects a record that is not coherent or not a power of two long. | sfdr_dbc, spur_bin, tone_dbfs, tone_mhz and the block-run figures |
-| agree | model_agreement | The 32-code sequence of `sim/function.spice` on transistors (the deck itself, with the logic in Icarus through d_cosim), saving the decoded pins. The pins are replayed into the model at the instants where they cross half the supply, and both are read where the function figures read their settled levels, 1 ns before the array takes the next code. | agree_lsb (worst difference, LSB = 0.6 V / 1024), agree_code, agree_mean_lsb |
+| agree | model_agreement | The 32 codes of the function sequence, mid-scale jumps included, on transistors by `sim/model/agree.spice`, which drives the decoded pins from PWL sources in 50 ns slots and starts awake from the operating point, so the run skips the wake-up and line reset that the `function` bench covers. The decoded pins are saved and replayed into the model at the instants where they cross half the supply, 5 us late so that the model's VREF has woken first, and both are read 1 ns before the array takes the next code. | agree_lsb (worst difference, LSB = 0.6 V / 1024), agree_code, agree_mean_lsb |
 
 The benches drive the model through `model/sulca_model_tb.sv`, which replays rows of `drive TIME_NS AEN ARST THERM MID LSB` (the pins as integers) and writes out at each `sample TIME_NS` row, in rising time. A garbled row or a row that goes back in time stops it.
-
-ngspice lowers the case of a d_cosim path, so the bench links the logic's `build/logic/sulca_logic.vvp` into the run folder. Run `make build` before the `agree` bench.
 
 ## Results
 
