@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists cells logic logic-cells flow layout layout-png plots crossings test function clean
+.PHONY: all build netlists cells logic logic-cells flow layout layout-png plots plot-inputs crossings test function clean
 
 all: build function
 
@@ -129,9 +129,16 @@ PLOT_RUN ?= build/signoff/sulca
 PLOT_RECORDS ?=
 SCHEMATIC_PNGS := $(patsubst %,doc/schematics/%.png,$(LEAVES))
 
-plots: $(SCHEMATIC_PNGS) doc/core_layout.png
-	signoff sim sim/plots/sulca.toml psrr --corner typical --out build/plots/psrr
+PSRR_TABLE := build/plots/psrr/spec/psrr/typical/psrr.dat
+
+plots: plot-inputs
 	tclsh sim/plots/plots.tcl $(PLOT_RUN) build/plots doc/plots $(PLOT_RECORDS)
+
+# pictures and the AC run, which need no sign-off run
+plot-inputs: $(SCHEMATIC_PNGS) doc/core_layout.png $(PSRR_TABLE)
+
+$(PSRR_TABLE): sim/plots/psrr.spice sim/plots/sulca.toml $(LEAF_NETLISTS) build/layout/core.gds
+	signoff sim sim/plots/sulca.toml psrr --corner typical --out build/plots/psrr
 
 # print a leaf schematic and cut the page to the drawing
 doc/schematics/%.png: xschem/%.sch sim/plots/crop_svg.tcl

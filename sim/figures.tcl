@@ -119,6 +119,7 @@ proc figures::settle {folder} {
     }
 
     set settles {}
+    set slews {}
     set dip 0.0
     for {set index 0} {$index < [llength $starts] - 1} {incr index} {
         set start [lindex $starts $index]
@@ -133,6 +134,9 @@ proc figures::settle {folder} {
         measure::check_swing [format "settle step %d to %d at %.2f us" $from $to [expr {1e6 * $start}]] $initial $final $nominal $figures::least_swing
 
         lappend settles [measure::settle_time $step_times $step_values $start $final [expr {0.5 * $figures::lsb}]]
+        if {$index < 2} {
+            lappend slews [measure::slew_rate $times $out $start $initial $final]
+        }
 
         # reference dip below its level before the step
         set before [measure::value_at $times $vref [expr {$start - 1e-9}]]
@@ -150,6 +154,7 @@ proc figures::settle {folder} {
     measure::report mid_to_full_ns [expr {1e9 * $mid_to_full}]
     measure::report mid_down_ns [expr {1e9 * $mid_down}]
     measure::report vref_dip_mv [expr {1e3 * $dip}]
+    measure::report slew_v_per_us [expr {1e-6 * min([lindex $slews 0], [lindex $slews 1])}]
 }
 
 # Major-carry DNL and end levels at the output
@@ -227,11 +232,11 @@ proc figures::wakeup {folder} {
     set vbot_final [measure::value_at $times $vbot 7.2e-6]
     measure::report vbot_error_mv [expr {1e3 * abs($vbot_open - $vbot_final)}]
 
-    # both rails asleep again from 1 us after pd rises at 7.5 us
-    # VREF falls below 1 mV about 0.2 us after re-entry at typical, and the window needs it gone.
+    # both rails asleep again from 0.5 us after pd rises at 7.3 us
+    # The window needs VREF gone, so a buffer left driving it in sleep stops the figure.
     set vref [measure::column $table v(xdac.vref)]
-    measure::check_level "VREF asleep" [measure::highest $times $vref 8.5e-6 9.0e-6] 0.0 1e-3
-    lassign [figures::rails $table $times 8.5e-6 9.0e-6] sleep12 sleep33
+    measure::check_level "VREF asleep" [measure::highest $times $vref 7.8e-6 8.2e-6] 0.0 1e-3
+    lassign [figures::rails $table $times 7.8e-6 8.2e-6] sleep12 sleep33
     measure::report sleep_ua [expr {1e6 * ($sleep12 + $sleep33)}]
 }
 
@@ -310,7 +315,7 @@ proc figures::noise {folder} {
     measure::report vtop_pf [expr {1e12 * $capacitance}]
 }
 
-# Loop margins of both buffers and the output slew rate
+# Loop margins of both buffers
 proc figures::stability {folder} {
     set loops [measure::read_table [file join $folder loop.dat]]
     set frequencies [measure::column $loops frequency]
@@ -322,17 +327,11 @@ proc figures::stability {folder} {
     lassign [measure::loop_margin $frequencies $real(low) $imaginary(low)] low_unity low_margin
     lassign [measure::loop_margin $frequencies $real(high) $imaginary(high)] high_unity high_margin
 
-    set step [measure::read_table [file join $folder step.dat]]
-    set times [measure::column $step time]
-    set out [measure::column $step v(out_step)]
-    set rising [measure::slew_rate $times $out 100e-9 0.2 0.8]
-    set falling [measure::slew_rate $times $out 300e-9 0.8 0.2]
 
     measure::report refbuf_pm_deg $ref_margin
     measure::report refbuf_ugf_mhz [expr {1e-6 * $ref_unity}]
     measure::report outbuf_pm_deg [expr {min($low_margin, $high_margin)}]
     measure::report outbuf_gbw_mhz [expr {1e-6 * min($low_unity, $high_unity)}]
-    measure::report outbuf_slew_v_per_us [expr {1e-6 * min($rising, $falling)}]
 
     # output loop gain at 1 kHz at both ends of the range
     measure::report outbuf_gain_low_db [measure::gain_db $frequencies $real(low) $imaginary(low) 1e3]

@@ -70,14 +70,6 @@ xtop_high in_high 0 cap_cmim w=32u l=32u
 xload_high out_high 0 cap_cmim w=36.5u l=36.5u
 rref_high ibref_h vdd33 100k
 
-* full-scale step for slew rate
-xbias_step vdd33 vdd12 0 aen en33s en33bs ibref_s ibout_s bias
-xoutbuf_step vdd33 0 en33s en33bs ibout_s in_step out_step out_step outbuf
-vin_step in_step_source 0 pulse(0.2 0.8 100n 1n 1n 200n 400n)
-rin_step in_step_source in_step 50
-xload_step out_step 0 cap_cmim w=36.5u l=36.5u
-rref_step ibref_s vdd33 100k
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -93,8 +85,6 @@ let low_im = imag(loop_low)
 let high_re = real(loop_high)
 let high_im = imag(loop_high)
 wrdata loop.dat ref_re ref_im low_re low_im high_re high_im
-tran 0.02n 500n 0 0.5n
-wrdata step.dat v(out_step)
 rusage time
 .endc
 .end

@@ -209,6 +209,8 @@ test settle_measures_from_the_vector_edge {
     # a full-scale step of 1023 LSB falls to 0.5 LSB after tau x ln(2046)
     near [dict get $result settle_ns] [expr {3.0 * log(2046.0)}] 0.2
     near [dict get $result mid_up_ns] [expr {3.0 * log(1024.0)}] 0.2
+    # 20 % to 80 % of an exponential step takes tau x ln(4)
+    near [dict get $result slew_v_per_us] [expr {0.6 * 1023 * $::lsb / (3e-3 * log(4.0))}] 0.5
 }
 
 # Power: constant rail currents and a logic report
@@ -302,11 +304,13 @@ test settle_takes_the_slower_direction {
     set result [figures settle $folder]
     near [dict get $result settle_ns] [expr {4.0 * log(2046.0)}] 0.2
     near [dict get $result rise_ns] [expr {2.0 * log(2046.0)}] 0.2
+    near [dict get $result slew_v_per_us] [expr {0.6 * 1023 * $::lsb / (4e-3 * log(4.0))}] 0.5
     set folder [scratch settle_rise]
     settle_table $folder 4e-9 2e-9
     set result [figures settle $folder]
     near [dict get $result settle_ns] [expr {4.0 * log(2046.0)}] 0.2
     near [dict get $result fall_ns] [expr {2.0 * log(2046.0)}] 0.2
+    near [dict get $result slew_v_per_us] [expr {0.6 * 1023 * $::lsb / (4e-3 * log(4.0))}] 0.5
 }
 
 test settle_fails_on_a_dead_output {
@@ -342,13 +346,6 @@ proc loop_table {folder low_pole high_pole {low_scale 1.0} {high_scale 1.0}} {
         lappend rows $row
     }
     write_table [file join $folder loop.dat] {frequency ref_re ref_im low_re low_im high_re high_im} $rows
-    set rows {}
-    for {set step 0} {$step <= 5000} {incr step} {
-        set time [expr {$step * 0.1e-9}]
-        set level [expr {$time < 100e-9 ? 0.2 : ($time < 110e-9 ? 0.2 + 0.06e9 * ($time - 100e-9) : ($time < 300e-9 ? 0.8 : ($time < 310e-9 ? 0.8 - 0.06e9 * ($time - 300e-9) : 0.2)))}]
-        lappend rows [list $time $level]
-    }
-    write_table [file join $folder step.dat] {time v(out_step)} $rows
 }
 test stability_takes_the_worse_output_loop {
     # a second pole at fu gives 51.83 deg, one at 2 fu gives 65.5 deg
@@ -357,7 +354,6 @@ test stability_takes_the_worse_output_loop {
     set result [figures stability $folder]
     near [dict get $result outbuf_pm_deg] 51.83 0.3
     near [dict get $result refbuf_pm_deg] 90.0 0.3
-    near [dict get $result outbuf_slew_v_per_us] 60.0 0.5
     set folder [scratch loop_high]
     loop_table $folder 120e6 60e6
     set result [figures stability $folder]
@@ -404,10 +400,10 @@ test startup_takes_the_slower_event {
     near [dict get [figures startup $folder] start_us] [expr {0.1 * log(20.0)}] 0.003
 }
 
-# Wake-up: release at 0.5 us, reset open at 4.65 us, line reset, asleep again at 7.5 us
+# Wake-up: release at 0.5 us, reset open at 4.65 us, line reset, asleep again at 7.3 us
 proc wakeup_table {folder early late {vref_tau 50e-9}} {
     set rows {}
-    for {set step 0} {$step <= 900} {incr step} {
+    for {set step 0} {$step <= 820} {incr step} {
         set time [expr {$step * 10e-9}]
         if {$time < 4.65e-6} {
             set out 0.2
@@ -416,12 +412,12 @@ proc wakeup_table {folder early late {vref_tau 50e-9}} {
         } else {
             set out $late
         }
-        set arst [expr {$time < 4.65e-6 || ($time > 6.3e-6 && $time < 6.4e-6) || $time > 7.5e-6 ? 1.2 : 0.0}]
+        set arst [expr {$time < 4.65e-6 || ($time > 6.3e-6 && $time < 6.4e-6) || $time > 7.3e-6 ? 1.2 : 0.0}]
         set vbot [expr {$time < 5e-6 ? 0.2015 : 0.2}]
-        set vref [expr {$time < 7.5e-6 ? 0.618 : 0.618 * exp(-($time - 7.5e-6) / $vref_tau)}]
-        # 1 mA on vdd33 until 8.4 us, then 1 nA on vdd12 and 2 nA on vdd33
+        set vref [expr {$time < 7.3e-6 ? 0.618 : 0.618 * exp(-($time - 7.3e-6) / $vref_tau)}]
+        # 1 mA on vdd33 until 7.7 us, then 1 nA on vdd12 and 2 nA on vdd33
         set current12 -1e-9
-        set current33 [expr {$time < 8.4e-6 ? -1e-3 : -2e-9}]
+        set current33 [expr {$time < 7.7e-6 ? -1e-3 : -2e-9}]
         lappend rows [list $time $out 0.0 $arst $vbot $vref $current12 $current33]
     }
     write_table [file join $folder wakeup.dat] {time v(out) v(clk) v(arst) v(xdac.vbot) v(xdac.vref) i(vsupply12) i(vsupply33)} $rows

@@ -52,6 +52,8 @@ T {36 units (360 uA), sink for
 charge pushed back into vref} 2495 685 0 0 0.2 0.2 {}
 T {40.5 pF, 7 mV dip
 for 0.33 pC} 2720 690 0 0 0.2 0.2 {}
+T {empties CL in about 20 ns
+in power-down} 2840 590 0 0 0.2 0.2 {}
 T {5.4 pF, holds vbot during
 the array reset} 2980 700 0 0 0.2 0.2 {}
 T {string unit, 0.38 kOhm,
@@ -193,7 +195,9 @@ N 2040 450 2440 450 {lab=gate}
 N 2480 480 2480 540 {lab=vref}
 N 2480 540 2480 610 {lab=vref}
 N 2480 540 2700 540 {lab=vref}
-N 2700 540 2840 540 {lab=vref}
+N 2700 540 2820 540 {lab=vref}
+N 2820 540 2840 540 {lab=vref}
+N 2820 540 2820 610 {lab=vref}
 N 2700 540 2700 740 {lab=vref}
 N 2960 740 2960 680 {lab=vbot}
 N 2960 680 3140 680 {lab=vbot}
@@ -214,7 +218,12 @@ N 1760 800 2040 800 {lab=vss}
 N 2040 800 2260 800 {lab=vss}
 N 2260 800 2480 800 {lab=vss}
 N 2480 800 2700 800 {lab=vss}
-N 2700 800 2960 800 {lab=vss}
+N 2700 800 2820 800 {lab=vss}
+N 2820 800 2960 800 {lab=vss}
+N 2820 670 2820 800 {lab=vss}
+N 2820 640 2830 640 {lab=vss}
+N 2830 640 2830 670 {lab=vss}
+N 2830 670 2820 670 {lab=vss}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vdd33}
 C {iopin.sym} 40 800 0 1 {name=p2 lab=vss}
 C {ipin.sym} 100 560 0 0 {name=p3 lab=en33}
@@ -272,3 +281,5 @@ C {lab_wire.sym} 1960 240 0 0 {name=l20 sig_type=std_logic lab=gate}
 C {lab_wire.sym} 1880 345 0 0 {name=l21 sig_type=std_logic lab=cz}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 680 0 0 {name=MD5 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 680 0 0 {name=l40 sig_type=std_logic lab=en33b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 640 0 0 {name=MD6 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 640 0 0 {name=l41 sig_type=std_logic lab=en33b}
