@@ -38,18 +38,18 @@ of out, small for
 low load} 1235 845 0 0 0.2 0.2 {}
 T {ibias diode, long L for
 mirror accuracy} 2515 185 0 0 0.2 0.2 {}
-T {1x ibias into the
-sink diode} 2755 185 0 0 0.2 0.2 {}
-T {sink reference, 10 uA
-at low overdrive} 2755 845 0 0 0.2 0.2 {}
+T {4x ibias into the sink
+diode, so nb is stiff} 2755 185 0 0 0.2 0.2 {}
+T {sink reference, 40 uA, its gm
+recovers nb after a slew} 2755 845 0 0 0.2 0.2 {}
 T {1x ibias into the nmos
 cascode bias} 2995 185 0 0 0.2 0.2 {}
 T {puts d1 and d2 near 0.33 V,
 under gn less two Vdsat at fast_hot} 2995 845 0 0 0.2 0.2 {}
 T {weak diode, keeps the
 top mirror saturated} 3235 185 0 0 0.2 0.2 {}
-T {1x sink for the pmos
-cascode bias} 3235 845 0 0 0.2 0.2 {}
+T {1/4 of MSINKD, 10 uA for
+the pmos cascode bias} 3235 845 0 0 0.2 0.2 {}
 T {1x ibias into the nmos
 class-AB stack} 3475 185 0 0 0.2 0.2 {}
 T {matches MABN at the same
@@ -60,8 +60,8 @@ T {1/12 of MPOUT, sets its
 quiescent current} 3715 185 0 0 0.2 0.2 {}
 T {matches MABP at the same
 current density} 3715 345 0 0 0.2 0.2 {}
-T {1x sink for the pmos
-class-AB stack} 3715 845 0 0 0.2 0.2 {}
+T {1/4 of MSINKD, 10 uA for
+the pmos class-AB stack} 3715 845 0 0 0.2 0.2 {}
 T {mirror of the left branch, long L,
 wide so its cascode keeps 0.3 V} 3905 185 0 0 0.2 0.2 {}
 T {matches MTOP2} 4675 185 0 0 0.2 0.2 {}
@@ -71,14 +71,14 @@ T {matches MPCAS2} 4750 290 0 0 0.2 0.2 {}
 T {40 uA branch at
 low overdrive} 3960 665 0 0 0.2 0.2 {}
 T {matches MNCAS2} 4685 665 0 0 0.2 0.2 {}
-T {8x, 80 uA, folds 40 uA tail
-plus 40 uA branch} 3900 845 0 0 0.2 0.2 {}
+T {2x MSINKD, 80 uA, 128 um2 since
+its offset reaches the input x1.8} 3900 845 0 0 0.2 0.2 {}
 T {matches MSINK2} 4675 845 0 0 0.2 0.2 {}
 T {8x ibias, 80 uA tail
 sets slew with Cc} 4470 240 0 0 0.2 0.2 {}
 T {matches MIN1} 4295 468 0 0 0.2 0.2 {}
-T {gm for 100 MHz with Cc, bulk
-on tail for low input C} 4320 505 0 0 0.2 0.2 {}
+T {gm for 100 MHz with Cc, 60 um2
+for offset, bulk on tail} 4320 505 0 0 0.2 0.2 {}
 T {replica of MABN, matches
 the branch voltages} 4110 478 0 0 0.2 0.2 {}
 T {replica of MABP} 3725 505 0 0 0.2 0.2 {}
@@ -86,7 +86,7 @@ T {floating class-AB control,
 about 13 uA} 4715 497 0 0 0.2 0.2 {}
 T {floating class-AB control,
 about 24 uA, own well} 4915 505 0 0 0.2 0.2 {}
-T {Miller cap, 0.25 pF with gm of
+T {Miller cap, 0.27 pF with gm of
 MIN1 sets the loop bandwidth} 4980 240 0 0 0.2 0.2 {}
 T {6.3 kohm, zero near the second
 pole for phase margin} 5160 410 0 0 0.2 0.2 {}
@@ -471,14 +471,14 @@ C {lab_pin.sym} 980 700 0 1 {name=l9 sig_type=std_logic lab=ncas}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MPULL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 700 0 1 {name=l10 sig_type=std_logic lab=out}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 140 0 0 {name=MBIAS l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2720 140 0 0 {name=MBN l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 140 0 0 {name=MBN l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2700 140 0 0 {name=l11 sig_type=std_logic lab=ibias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2720 800 0 0 {name=MSINKD l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 800 0 0 {name=MSINKD l=2u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2960 140 0 0 {name=MBNC l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2940 140 0 0 {name=l12 sig_type=std_logic lab=ibias}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2960 800 0 0 {name=MNCASD l=1.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 140 0 0 {name=MPCASD l=1u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 800 0 0 {name=MPCASI l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 800 0 0 {name=MPCASI l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 800 0 0 {name=l13 sig_type=std_logic lab=nb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3440 140 0 0 {name=MBAB l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 140 0 0 {name=l14 sig_type=std_logic lab=ibias}
@@ -486,7 +486,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3440 620 0 0 {name=MABND2 l=0.45u w=4u ng=1 m=1 m
 C {sg13g2_pr/sg13_hv_nmos.sym} 3440 800 0 0 {name=MABND1 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3680 140 0 0 {name=MABPD1 l=0.4u w=6.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3680 300 0 0 {name=MABPD2 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3680 800 0 0 {name=MABPI l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3680 800 0 0 {name=MABPI l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3660 800 0 0 {name=l15 sig_type=std_logic lab=nb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4080 140 0 1 {name=MTOP2 l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4640 140 0 0 {name=MTOP1 l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -494,8 +494,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 4080 300 0 1 {name=MPCAS2 l=0.4u w=16u ng=4 m=1 m
 C {sg13g2_pr/sg13_hv_pmos.sym} 4640 300 0 0 {name=MPCAS1 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4080 620 0 1 {name=MNCAS2 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4640 620 0 0 {name=MNCAS1 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4080 800 0 1 {name=MSINK2 l=1u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4640 800 0 0 {name=MSINK1 l=1u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4080 800 0 1 {name=MSINK2 l=2u w=64u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4640 800 0 0 {name=MSINK1 l=2u w=64u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4100 300 0 1 {name=l16 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 4620 300 0 0 {name=l17 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 4050 350 0 0 {name=l18 sig_type=std_logic lab=vdd33}
@@ -504,8 +504,8 @@ C {lab_pin.sym} 4100 620 0 1 {name=l20 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 4620 620 0 0 {name=l21 sig_type=std_logic lab=ncas}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4360 260 0 0 {name=MTAIL l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4340 260 0 0 {name=l22 sig_type=std_logic lab=ibias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4260 420 0 0 {name=MIN2 l=0.5u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4500 420 0 1 {name=MIN1 l=0.5u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4260 420 0 0 {name=MIN2 l=1u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 420 0 1 {name=MIN1 l=1u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4080 460 0 1 {name=MREPN l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3840 460 0 1 {name=MREPP l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4640 460 0 0 {name=MABN l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -518,10 +518,10 @@ C {lab_pin.sym} 4620 460 0 0 {name=l27 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 4860 460 0 0 {name=l28 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5440 300 0 0 {name=MPOUT l=0.4u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5440 620 0 0 {name=MNOUT l=0.45u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5060 330 2 0 {name=CCP model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5060 330 2 0 {name=CCP model=cap_cmim w=13.3u l=13.3u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 5060 430 2 1 {name=RZP w=1u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 5060 490 0 0 {name=RZN w=1u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 5060 590 0 1 {name=CCN model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5060 590 0 1 {name=CCN model=cap_cmim w=13.3u l=13.3u m=1 spiceprefix=X}
 C {lab_wire.sym} 2740 500 0 0 {name=l29 sig_type=std_logic lab=nb}
 C {lab_wire.sym} 2980 500 0 0 {name=l30 sig_type=std_logic lab=ncas}
 C {lab_wire.sym} 3220 500 0 0 {name=l31 sig_type=std_logic lab=pcas}
