@@ -224,19 +224,19 @@ proc figures::wakeup {folder} {
     set out [measure::column $table v(out)]
     set arst [measure::column $table v(arst)]
     set vbot [measure::column $table v(xdac.vbot)]
-    measure::report error_lsb [expr {abs([figures::level_change $times $out 5.5e-6 7.2e-6])}]
+    measure::report error_lsb [expr {abs([figures::level_change $times $out 5.5e-6 6.5e-6])}]
 
     # reference bottom when the wake-up reset opens
     set opening [measure::crossing $times [lmap value $arst {expr {-$value}}] [expr {-0.5 * [figures::supply]}] 1.0e-6]
     set vbot_open [measure::value_at $times $vbot $opening]
-    set vbot_final [measure::value_at $times $vbot 7.2e-6]
+    set vbot_final [measure::value_at $times $vbot 6.5e-6]
     measure::report vbot_error_mv [expr {1e3 * abs($vbot_open - $vbot_final)}]
 
-    # both rails asleep again from 0.5 us after pd rises at 7.3 us
+    # both rails asleep again from 0.5 us after pd rises at 6.6 us
     # The window needs VREF gone, so a buffer left driving it in sleep stops the figure.
     set vref [measure::column $table v(xdac.vref)]
-    measure::check_level "VREF asleep" [measure::highest $times $vref 7.8e-6 8.2e-6] 0.0 1e-3
-    lassign [figures::rails $table $times 7.8e-6 8.2e-6] sleep12 sleep33
+    measure::check_level "VREF asleep" [measure::highest $times $vref 7.1e-6 7.5e-6] 0.0 1e-3
+    lassign [figures::rails $table $times 7.1e-6 7.5e-6] sleep12 sleep33
     measure::report sleep_ua [expr {1e6 * ($sleep12 + $sleep33)}]
 }
 
@@ -402,15 +402,15 @@ proc figures::seq12 {folder} {
     lassign [figures::load $folder seq12] table times
     set current [lmap value [measure::column $table i(vsupply33)] {expr {-$value}}]
     set out [measure::column $table v(out)]
-    measure::check_level "vdd33 before release" [measure::value_at $times [measure::column $table v(vdd33)] 9e-6] [figures::supply33] 0.05
+    measure::check_level "vdd33 before release" [measure::value_at $times [measure::column $table v(vdd33)] 6e-6] [figures::supply33] 0.05
 
     # check the logic held the macro asleep as vdd33 came up
-    measure::check_level "arst as vdd33 ramps" [measure::value_at $times [measure::column $table v(arst)] 3e-6] [figures::supply] 0.05
-    measure::check_level "aen as vdd33 ramps" [measure::value_at $times [measure::column $table v(aen)] 3e-6] 0.0 0.05
+    measure::check_level "arst as vdd33 ramps" [measure::value_at $times [measure::column $table v(arst)] 4e-6] [figures::supply] 0.05
+    measure::check_level "aen as vdd33 ramps" [measure::value_at $times [measure::column $table v(aen)] 4e-6] 0.0 0.05
 
     # compare the level 5 us after release with the level after the line reset
-    measure::report error_lsb [expr {abs([figures::level_change $times $out 15e-6 16.7e-6])}]
-    measure::report asleep33_ua [expr {1e6 * abs([measure::average $times $current 9e-6 10e-6])}]
+    measure::report error_lsb [expr {abs([figures::level_change $times $out 12e-6 13e-6])}]
+    measure::report asleep33_ua [expr {1e6 * abs([measure::average $times $current 6e-6 7e-6])}]
 }
 
 # Run one bench's figures

@@ -13,10 +13,10 @@ rsupply33 vdd33_source vdd33 0.5
 * logic reset after start
 vreset rst_source 0 pwl(0 {vdd} 10n {vdd} 10.15n 0 100n 0 100.15n {vdd})
 rreset rst_source rst_n 50
-* asleep, released at 0.5 us, asleep again at 7.3 us
-vpowerdown pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.50015u 0 7.3u 0 7.30015u {vdd})
+* asleep, released at 0.5 us, asleep again at 6.6 us
+vpowerdown pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.50015u 0 6.6u 0 6.60015u {vdd})
 rpowerdown pd_source pd 50
-vline line_source 0 pwl(0 0 6.0u 0 6.00015u {vdd} 6.25u {vdd} 6.25015u 0)
+vline line_source 0 pwl(0 0 5.6u 0 5.60015u {vdd} 5.85u {vdd} 5.85015u 0)
 rline line_source line_sync 50
 * code bus and logic
 .include sim/stimuli/wake.spice
@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(clk) v(arst) v(xdac.vbot) v(xdac.vref) i(vsupply12) i(vsupply33)
-tran 0.1n 8.2u 0 5n
+tran 0.1n 7.5u 0 5n
 wrdata wakeup.dat v(out) v(clk) v(arst) v(xdac.vbot) v(xdac.vref) i(vsupply12) i(vsupply33)
 rusage time
 .endc

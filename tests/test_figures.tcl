@@ -400,24 +400,24 @@ test startup_takes_the_slower_event {
     near [dict get [figures startup $folder] start_us] [expr {0.1 * log(20.0)}] 0.003
 }
 
-# Wake-up: release at 0.5 us, reset open at 4.65 us, line reset, asleep again at 7.3 us
+# Wake-up: release at 0.5 us, reset open at 4.65 us, line reset, asleep again at 6.6 us
 proc wakeup_table {folder early late {vref_tau 50e-9}} {
     set rows {}
-    for {set step 0} {$step <= 820} {incr step} {
+    for {set step 0} {$step <= 750} {incr step} {
         set time [expr {$step * 10e-9}]
         if {$time < 4.65e-6} {
             set out 0.2
-        } elseif {$time < 6.5e-6} {
+        } elseif {$time < 5.8e-6} {
             set out $early
         } else {
             set out $late
         }
-        set arst [expr {$time < 4.65e-6 || ($time > 6.3e-6 && $time < 6.4e-6) || $time > 7.3e-6 ? 1.2 : 0.0}]
+        set arst [expr {$time < 4.65e-6 || ($time > 5.7e-6 && $time < 5.8e-6) || $time > 6.6e-6 ? 1.2 : 0.0}]
         set vbot [expr {$time < 5e-6 ? 0.2015 : 0.2}]
-        set vref [expr {$time < 7.3e-6 ? 0.618 : 0.618 * exp(-($time - 7.3e-6) / $vref_tau)}]
-        # 1 mA on vdd33 until 7.7 us, then 1 nA on vdd12 and 2 nA on vdd33
+        set vref [expr {$time < 6.6e-6 ? 0.618 : 0.618 * exp(-($time - 6.6e-6) / $vref_tau)}]
+        # 1 mA on vdd33 until 7.0 us, then 1 nA on vdd12 and 2 nA on vdd33
         set current12 -1e-9
-        set current33 [expr {$time < 7.7e-6 ? -1e-3 : -2e-9}]
+        set current33 [expr {$time < 7.0e-6 ? -1e-3 : -2e-9}]
         lappend rows [list $time $out 0.0 $arst $vbot $vref $current12 $current33]
     }
     write_table [file join $folder wakeup.dat] {time v(out) v(clk) v(arst) v(xdac.vbot) v(xdac.vref) i(vsupply12) i(vsupply33)} $rows
@@ -442,7 +442,7 @@ test wakeup_checks_each_sample {
     wakeup_table $folder 0.5 [ideal 1023]
     fails {figures wakeup $folder} "out at 5.50 us is 0.5 V"
     wakeup_table $folder [ideal 1023] 0.5
-    fails {figures wakeup $folder} "out at 7.20 us is 0.5 V"
+    fails {figures wakeup $folder} "out at 6.50 us is 0.5 V"
 }
 test wakeup_fails_before_vref_has_discharged {
     set folder [scratch wakeup_vref]
@@ -500,19 +500,19 @@ test seq33_fails_without_the_reset_gate {
 # Sequencing, vdd12 first: level after release against the level after the line reset
 proc seq12_table {folder early late {asleep 1.2}} {
     set rows {}
-    for {set step 0} {$step <= 1675} {incr step} {
+    for {set step 0} {$step <= 1305} {incr step} {
         set time [expr {$step * 10e-9}]
-        set vdd33 [expr {$time < 3e-6 ? 0.0 : min(3.3, 3.3 * ($time - 3e-6) / 5e-6)}]
-        if {$time < 14e-6} {
+        set vdd33 [expr {$time < 2.5e-6 ? 0.0 : min(3.3, 3.3 * ($time - 2.5e-6) / 3e-6)}]
+        if {$time < 11e-6} {
             set out 0.0
-        } elseif {$time < 15.8e-6} {
+        } elseif {$time < 12.4e-6} {
             set out $early
         } else {
             set out $late
         }
-        set current [expr {$time < 10.2e-6 ? -2e-9 : -2e-3}]
-        set arst [expr {$time < 14e-6 ? $asleep : 0.0}]
-        set aen [expr {$time < 10.2e-6 ? 1.2 - $asleep : 1.2}]
+        set current [expr {$time < 7.2e-6 ? -2e-9 : -2e-3}]
+        set arst [expr {$time < 11e-6 ? $asleep : 0.0}]
+        set aen [expr {$time < 7.2e-6 ? 1.2 - $asleep : 1.2}]
         lappend rows [list $time $out $vdd33 $arst $aen $current]
     }
     write_table [file join $folder seq12.dat] {time v(out) v(vdd33) v(arst) v(aen) i(vsupply33)} $rows
@@ -534,7 +534,7 @@ test seq12_fails_when_the_logic_never_sleeps {
 test seq12_fails_on_a_dead_output {
     set folder [scratch seq12_dead]
     seq12_table $folder 0.0 0.0
-    fails {figures seq12 $folder} "out at 15.00 us is 0 V"
+    fails {figures seq12 $folder} "out at 12.00 us is 0 V"
 }
 
 # Missing or unknown input
