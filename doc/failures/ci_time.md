@@ -56,4 +56,4 @@ The deck now sets pivtol to 1e-18. The run takes 102 s at slow_cold with the sam
 The 10 ns steps of the vdd12 ramp still hold 929 of the 1344 timepoints. With the small pivots allowed, a plain 2 us ramp still stopped with "timestep too small" between 20.56 us and 20.85 us at typical, split_cold and slow_cold, so the steps stay.
 
 ## Order of the runs
-A run of `signoff run signoff/sulca.toml -j 3`, stopped after 12 minutes, started function at typical, slow_cold and slow_hot, then at fast_hot and split_cold as those ended, then settle at its five corners, then dnl's mismatch samples 1 to 7 before any of its corners. The runs start in the order of the bench list, each bench's corners in the order of the corner list. seq33, whose slow_cold run was the longest of all, was the thirteenth bench. The list now begins with the benches whose runs are longest (function, pdcurrent, wakeup, seq12, agree, seq33 and the flow) and ends with the short runs of dnl, sfdr, settle and the supply tones.
+A run of `signoff run signoff/sulca.toml -j 3`, stopped after 12 minutes, started function at typical, slow_cold and slow_hot, then at fast_hot and split_cold as those ended, then settle at its five corners, then dnl's mismatch samples 1 to 7 before any of its corners. That order is the order of the rows that need the runs, each row's corners in the order of the corner list: the locked rows of signoff/sulca.limits.toml first, then the project's own rows of signoff/sulca.toml. The order of the bench list does not count. In the whole `.ci/run` of commit e02f17f the sequencing runs, which only the project's rows need, started last, between 1441 s and 1543 s into the sign-off, and the last of them (seq12 at split_cold, 158 s) ended the spec check at 1701 s while most cores were idle. The sequencing rows now stand first among the project's rows, ahead of the carry rows' five short dnl runs.
