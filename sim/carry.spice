@@ -2,6 +2,11 @@ SULCA core carry bench
 * The core alone at its decoded pins, fed by the reference buffer and loaded at vtop by the
 * output buffer, so the run starts awake.
 
+* let Sparse take pivots down to 1e-18
+* With the default of 1e-13 it reorders around small pivots, and the fill-in doubled every later
+* factorisation (11200 against 5458 fill-ins at typical, levels within 5 nV).
+.option pivtol=1e-18
+
 .include sim/include/reference.spice
 .include sim/include/logic_outputs.spice
 .include build/xschem/bias.spice

@@ -1,5 +1,10 @@
 * SULCA with its logic
 
+* keep the default truncation-error tolerance with the logic in the deck
+* ngspice cuts trtol from 7 to 1 once XSPICE devices are present. In the function bench at
+* typical that took 39 % more timepoints and moved no level by more than 7 uV.
+.option xtrtol=7
+
 * bridge the control pins and the code bus into the logic
 * One threshold at vdd/2, so no edge passes through an unknown state that Verilog would count as a second edge.
 .model sulca_pin adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
