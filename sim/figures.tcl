@@ -397,7 +397,7 @@ proc figures::seq33 {folder} {
 }
 
 # Supply sequencing with vdd12 first
-# vdd33 is up at 8 us, pd is released at 10 us and line_sync falls at 15.75 us.
+# vdd33 is up at 5.5 us, pd is released at 7 us and line_sync falls at 12.35 us.
 proc figures::seq12 {folder} {
     lassign [figures::load $folder seq12] table times
     set current [lmap value [measure::column $table i(vsupply33)] {expr {-$value}}]
