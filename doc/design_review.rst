@@ -217,10 +217,12 @@ drawn blocks and the hard macro was then read against the landed design, which g
        point at fast_hot only. The settle, wakeup and drift figures read zero on a dead
        output.
      - serious
-     - ``wakeup`` takes the sleep current once VREF is below 1 mV after re-entry (0.2 us
-       at typical) and fails if it is not. Each settle step must cover 90 % of its
-       nominal swing, and the wakeup, drift and seq12 samples must sit within 30 mV of
-       the code-1023 level, or the figure stops with an error.
+     - ``wakeup`` takes the sleep current from 0.5 us after re-entry and fails if VREF
+       is then above 1 mV. An NMOS on en33b (MD6) empties VREF in power-down, within
+       0.11 us of pd rising at typical, since with nbias tied low only the tap string
+       discharged it. Each settle step must cover 90 % of its nominal swing, and the
+       wakeup, drift and seq12 samples must sit within 30 mV of the code-1023 level, or
+       the figure stops with an error.
      - Project row ``sleep_reentry`` (2 uA) at every corner; the tests of the figures
        with dead-output cases
    * - 19
@@ -239,7 +241,11 @@ drawn blocks and the hard macro was then read against the landed design, which g
      - The untrimmed level error (12 mV) was judged on nominal devices only, while the
        output buffer's pair and sinks give about 2.8 mV sigma at the output.
      - moderate
-     - ``dnl`` prints the level error of codes 0 and 1023 in every sample.
+     - ``dnl`` prints the level error of codes 0 and 1023 in every sample. The first
+       whole runs gave 9.19 mV and then 12.42 mV for the worst sample, because one more
+       device gave every later device another mismatch draw. The output buffer's sinks
+       are now 64 um x 2 um and its input pair 60 um x 1 um, which halves its offset
+       (``doc/failures/level_error.md``), and the worst sample gives 5.89 mV.
      - Project row ``level_error_mismatch`` (12 mV, 30 samples)
    * - 21
      - The core's carry bench fed VREF and VBOT from ideal sources through 90 Ohm and
@@ -254,8 +260,14 @@ drawn blocks and the hard macro was then read against the landed design, which g
      - A clean clone of the landed main took 23.4 minutes on a quiet 8-core machine, and
        the sequencing benches, three extracted blocks and the extracted macro add to it.
      - moderate (schedule)
-     - See the CI wall time below.
-     - CI prints each run's analysis CPU seconds and the ten costliest runs
+     - The benches end at their last reading, slots follow the measured settling, the
+       model's agreement runs awake at the decoded pins, the stability bench has no
+       transient, the core's sign-off overlaps the flow, and the co-simulated benches
+       keep trtol at 7 (``doc/failures/ci_time.md``). A clean clone of commit e8f05de
+       passed ``.ci/run`` in 1841 s (30.7 minutes) on a quiet 8-core machine, and commit
+       21a75ef in 1808 s. That is still just over the 30-minute aim, so this fault is
+       not closed yet.
+     - CI prints each run's ngspice analysis seconds and the ten costliest runs
    * - 24
      - The function, wakeup and noise benches reached their operating point only by
        ngspice's transient fallback, which leaves a bistable node wherever it falls.

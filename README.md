@@ -27,58 +27,46 @@ returns to a supply and never to the output.
 
 ## Results
 
-Figures come from one CI run of `.ci/run` on a clean clone of commit 695ddcf with eight
-cores and an empty HOME: `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run
-signoff/sulca.toml` (SIGNOFF OPEN, with only the project's power-down budget open on
-`signoff/pending`), 70 minutes in all and 357 CPU minutes. The core is drawn, so every
-whole-macro figure simulates the extracted core (capacitance only) with the bias, buffers and
-logic on their schematics or kit cells. That label is written as "extracted core". The
-datasheet, `doc/datasheet.md`, gives every row with its conditions and curves.
+Figures come from one run of `.ci/run` on a clean clone of commit e8f05de with an empty HOME, on a machine with eight cores that ran nothing else: `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/sulca.toml` (SIGNOFF OPEN, with only the project's power-down budget open on `signoff/pending`), 1841 s in all. The core is drawn, so every whole-macro figure simulates the extracted core (capacitance only) with the bias, buffers and logic on their schematics or kit cells. That label is written as "extracted core". The datasheet, `doc/datasheet.md`, gives every row with its conditions and curves.
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
-| function_typical | at most 1 LSB | 0.065 LSB | typical only | met, extracted core |
-| function | at most 12 mV | 1.01 mV | 4.36 mV (fast_hot) | met, extracted core |
-| line_error_all_corners (project row) | at most 0.5 LSB | 0.065 LSB | 0.145 LSB (fast_hot) | met, extracted core |
-| settling | at most 40 ns | 29.4 ns | 37.7 ns (slow_hot) | met, extracted core |
-| dnl_major_carry, 30 samples, whole macro | at most 0.5 LSB | 0.360 LSB (worst sample) | typical only | met, extracted core |
-| dnl_major_carry, 30 samples, core alone | at most 0.5 LSB | 0.363 LSB (worst sample) | typical only | met, extracted |
+| function_typical | at most 1 LSB | 0.073 LSB | typical only | met, extracted core |
+| function | at most 12 mV | 0.71 mV | 4.13 mV (fast_hot) | met, extracted core |
+| line_error_all_corners (project row) | at most 0.5 LSB | 0.073 LSB | 0.142 LSB (fast_hot) | met, extracted core |
+| level_error_mismatch, 30 samples (project row) | at most 12 mV | 5.89 mV (worst, typical sample 3) | typical only | met, extracted core |
+| settling | at most 40 ns | 29.6 ns | 37.6 ns (slow_hot) | met, extracted core |
+| dnl_major_carry, 30 samples, whole macro | at most 0.5 LSB | 0.296 LSB (worst, typical sample 9) | typical only | met, extracted core |
+| dnl_major_carry, 30 samples, core alone | at most 0.5 LSB | 0.318 LSB (worst, typical sample 1) | typical only | met, extracted |
 | carry_systematic (project row) | at most 0.15 LSB | 0.016 LSB | 0.113 LSB (fast_hot) | met, extracted core |
-| sfdr, 10 samples | at least 62 dBc | 72.9 dBc (worst sample) | typical only | met, model |
-| sfdr_stretch | at least 68 dBc | 72.9 dBc (worst sample) | typical only | met, model (stretch) |
-| model_agreement | at most 0.3 LSB | 0.077 LSB | 0.105 LSB (fast_hot) | met, model against extracted core |
+| sfdr, 10 samples | at least 62 dBc | 74.7 dBc (worst, typical sample 2) | typical only | met, model |
+| sfdr_stretch | at least 68 dBc | 74.7 dBc (worst, typical sample 2) | typical only | met, model (stretch) |
+| sfdr_nominal, no mismatch (project row) | at least 62 dBc | 80.2 dBc | typical only | met, model |
+| model_agreement | at most 0.3 LSB | 0.124 LSB | 0.134 LSB (fast_hot) | met, model against extracted core |
 | spur_1v2 | at most 0.29 mV | 0.0012 mV | 0.0016 mV (slow_cold) | met, extracted core |
-| spur_3v3 | at most 1.5 mV | 0.150 mV | 0.184 mV (slow_hot) | met, extracted core |
-| wakeup | at most 0.5 LSB | 0.0013 LSB | 0.0042 LSB (slow_cold) | met, extracted core |
-| drift | at most 0.5 LSB | | 0.00008 LSB (fast_hot only) | met, extracted core |
-| active_power, with the logic | at most 4 mW | 3.18 mW | typical only | met, extracted core, logic from OpenSTA (11.9 uW) |
-| pd_current | at most 2 uA | | 1.60 uA (fast_hot only) | met, extracted core, routed logic as kit cells |
-| pd_current_budget (project row) | at most 1.0 uA | | 1.60 uA (fast_hot only) | open, see `signoff/pending` |
-| noise, estimate | at most 200 uVrms | 87.8 uVrms | 99.5 uVrms (slow_hot) | met, extracted core |
-| refbuf_phase_margin | at least 60 deg | 68.9 deg | 66.4 deg (fast_hot) | met, extracted core |
-| outbuf_phase_margin | at least 60 deg | 68.4 deg | 65.0 deg (fast_hot) | met, schematic |
-| outbuf_gain_low and outbuf_gain_high (project rows) | at least 70 dB | 84.4 and 92.5 dB | 73.8 and 86.7 dB (fast_hot) | met, schematic |
+| spur_3v3 | at most 1.5 mV | 0.176 mV | 0.215 mV (slow_hot) | met, extracted core |
+| wakeup | at most 0.5 LSB | 0.0015 LSB | 0.0038 LSB (slow_hot) | met, extracted core |
+| sleep_reentry (project row) | at most 2 uA | 0.0073 uA | 0.1775 uA (fast_hot) | met, extracted core |
+| sequence_vdd33_alone (project row) | at most 2 uA | 0.0004 uA | 0.0328 uA (fast_hot) | met, extracted core, routed logic as kit cells |
+| sequence_vdd33_asleep (project row) | at most 2 uA | 0.0002 uA | 0.0326 uA (fast_hot) | met, extracted core, routed logic as kit cells |
+| sequence_wakeup (project row) | at most 0.5 LSB | 0.0016 LSB | 0.0047 LSB (slow_cold) | met, extracted core |
+| drift | at most 0.5 LSB | | 0.00027 LSB (fast_hot only) | met, extracted core |
+| active_power, with the logic | at most 4 mW | 3.292 mW | typical only | met, extracted core, logic from OpenSTA (11.9 uW) |
+| pd_current | at most 2 uA | | 1.600 uA (fast_hot only) | met, extracted core, routed logic as kit cells |
+| pd_current_budget (project row) | at most 1.0 uA | | 1.600 uA (fast_hot only) | open, see `signoff/pending` |
+| noise, estimate | at most 200 uVrms | 86.8 uVrms | 98.8 uVrms (slow_hot) | met, extracted core |
+| refbuf_phase_margin | at least 60 deg | 69.0 deg | 66.5 deg (fast_hot) | met, extracted core |
+| outbuf_phase_margin | at least 60 deg | 66.4 deg | 63.5 deg (fast_hot) | met, schematic |
+| outbuf_gain_low and outbuf_gain_high (project rows) | at least 70 dB | 88.3 and 94.9 dB | 77.5 dB (fast_hot) and 89.2 dB (fast_hot) | met, schematic |
 | bias_startup | at most 1 us | 0.18 us | 0.20 us (slow_hot) | met, schematic |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | no corner | met, logic RTL with the model; reset test also on the synthesised netlist |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 14.41 ns, 0.114 ns | worst of slow and fast | met, routed logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 20.28 ns, 0.107 ns | worst of slow and fast | met, routed logic |
 
-Every planted fault was caught in that run: the halved Miller capacitors of the output buffer
-fail `outbuf_phase_margin`, Catt1 drawn at one unit fails `sfdr` (53 dBc in a development run),
-the line_sync synchroniser cut to one flop fails the logic testbench, and the missing via in the
-core layout fails LVS.
+Every planted fault was caught in that run: the halved Miller capacitors of the output buffer fail `outbuf_phase_margin`, Catt1 drawn at one unit fails `sfdr_nominal` (53.05 dBc), the line_sync synchroniser cut to one flop fails the logic testbench, and the missing via in the core layout fails LVS.
 
-The CI run is above its 30-minute aim. The two 30-sample mismatch runs (`dnl` and the core's
-`carry`) and the model's `agree` bench, which runs the function sequence on transistors at
-every corner, set its length.
+The CI run took 30.7 minutes on eight cores (1841 s; 1808 s for the same work one commit earlier), so it is still just over its 30-minute aim. The benches are shorter than before, but the sequencing benches, the sleep row and the level row were added. The two 30-sample mismatch runs (`dnl` and the core's `carry`) and the function bench at its five corners take more than half of the work. `doc/failures/ci_time.md` says what was cut and what was tried.
 
-A few rows pass with little margin, and one budget is open. The power-down current is 1.60 uA
-at fast_hot against the design review's budget of 1.0 uA. It is leakage, mostly of the 46 kit
-flops (about 19 nA each at ff and 85 C); the clock now stops at a NOR gate ahead of the clock
-gate, so nothing switches while the macro sleeps. Settling is 37.7 ns at slow_hot, where VREF
-dips by 8.4 mV on a step and its recovery sets the output tail. The wiring on va1 is 14.3 fF
-against a budget of 6 fF, which moves the carries by about 0.11 LSB at the capacitor corners.
-In the function, wake-up and noise benches, ngspice reached the operating point only by its
-transient fallback, which signoff notes. That was not looked into in this run.
+A few rows pass with little margin, and one budget is open. The power-down current is 1.600 uA at fast_hot against the design review's budget of 1.0 uA. It is leakage, mostly of the 46 kit flops (about 19 nA each at ff and 85 C); the clock stops at a NOR gate ahead of the clock gate, so nothing switches while the macro sleeps. Settling is 37.6 ns (slow_hot), where VREF dips by 9.2 mV on a step and its recovery sets the output tail. The wiring on va1 is 14.3 fF against a budget of 6 fF, which moves the carries by about 0.11 LSB at the capacitor corners. Every bench reaches a real operating point without ngspice's transient fallback.
 
 ## Using it
 
@@ -112,7 +100,7 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 | vdd12 | supply | 1.08 to 1.32 V | logic, pre-drivers |
 | vdd33 | supply | 3.0 to 3.6 V | bias, buffers, reset gate drive |
 | vss | ground | 0 V | |
-| vrefin | input | 0.600 V / g = 0.6194 V | bench reference, through its source impedance |
+| vrefin | input | 0.600 V / g = 0.6214 V | bench reference, through its source impedance |
 | out | output | 0.2 to 0.8 V | into 2 pF, pulled to vss in power-down |
 | clk | input | 1.2 V | 20 MHz sample clock, may keep running in power-down |
 | code[9:0] | input | 1.2 V | sampled on the rising edge of clk |
@@ -133,6 +121,8 @@ synchroniser, which runs on the ungated clock. The sequencer then raises aen and
 VREF settles, releases the reset, and one cycle later takes the code and raises ready.
 In power-down the clock stops at a NOR gate ahead of the kit's clock gate (sg13g2_lgcp_1),
 and the gated clock rests high, so no cell behind the NOR switches while clk keeps running.
+
+Either rail can come up first. Without vdd12 both 3.3 V level shifters settle asleep, so the bias and buffers are off, out is pulled down and the array reset is closed. Hold pd high, or rst_n low, from the moment vdd12 rises until both rails are in range.
 
 In line blanking, line_sync passes its own two-flop synchroniser. The array takes code 0 on
 the next edge and the reset closes one cycle later. When line_sync falls, the reset opens and

@@ -48,15 +48,15 @@ A unit on va_k weighs 1/8 of a unit on the node above when Catt_k + Cx_k = C(va_
 
 ## Reference for the extracted g
 
-VREFIN is restated as 0.600 V / g = 0.6194 V, and the VBOT tap as 13 of 40 units of the rppd string, so VBOT/VREF = 0.325 and VBOT = 201.3 mV. That is 1.3 mV above (g/3) VREF, which cancels the 1 mV that the reset switches inject into vtop when they open. The function bench at typical then gave 200.08 mV at code 0 and 798.41 mV at code 1023, a level error of 1.01 mV and an endpoint-line error of 0.065 LSB (CI run of commit e687223, extracted core, schematic buffers). At fast_hot the bcs capacitors shrink against the fixed wiring, and code 1023 lands at 795.05 mV.
+VREFIN was restated as 0.600 V / g = 0.6194 V, and the VBOT tap as 13 of 40 units of the rppd string, so VBOT/VREF = 0.325 and VBOT = 201.3 mV. That is 1.3 mV above (g/3) VREF, which cancels the 1 mV that the reset switches inject into vtop when they open. The function bench at typical then gave 200.08 mV at code 0 and 798.41 mV at code 1023, a level error of 1.01 mV and an endpoint-line error of 0.065 LSB (CI run of commit e687223, extracted core, schematic buffers). At fast_hot the bcs capacitors shrink against the fixed wiring, and code 1023 landed at 795.05 mV. The output buffer's input pair was later enlarged for matching (`doc/failures/level_error.md`), which adds 5.4 fF to vtop and lowers g to 0.9656, so VREFIN is now 0.6214 V with the same tap. The function bench at typical gives 200.71 mV at code 0 and 798.99 mV at code 1023, and 795.29 mV at code 1023 at fast_hot (CI run of commit e8f05de).
 
 ## Sign-off run
 
-`signoff run signoff/core.toml` on commit ba4c5dc, on this machine, gave SIGNOFF PASS. DRC found no violation, LVS matched, and the planted missing via failed LVS. The carry bench simulates the extracted core with the output buffer and bias on their schematics:
+`signoff run signoff/core.toml` in the CI run of commit e8f05de, on this machine, gave SIGNOFF PASS. DRC found no violation, LVS matched, and the planted missing via failed LVS. The carry bench simulates the extracted core with the reference buffer, the bias and the output buffer on their schematics:
 
 | Row | Limit | Result |
 |---|---|---|
-| dnl_major_carry, 30 mismatch samples at typical | at most 0.5 LSB | 0.313 LSB (sample 26) |
-| carry_systematic_core, no mismatch | at most 0.15 LSB | 0.015 (typical), 0.104 (slow_cold), 0.104 (slow_hot), 0.115 (fast_hot), 0.015 LSB (split_cold) |
+| dnl_major_carry, 30 mismatch samples at typical | at most 0.5 LSB | 0.318 LSB (sample 1) |
+| carry_systematic_core, no mismatch | at most 0.15 LSB | 0.016 (typical), 0.103 (slow_cold), 0.101 (slow_hot), 0.119 (fast_hot), 0.014 (split_cold) LSB |
 
-The 35 carry runs took 4,412 s of ngspice analysis time, and none reached its operating point by the transient fallback. Earlier runs gave 0.363 LSB for the worst sample. The netlists now hold more devices, which changes the sequence of mismatch draws, so a sample number names a different draw than before.
+No carry run reached its operating point by the transient fallback. Earlier runs gave 0.363 LSB and 0.313 LSB for the worst sample. Each added device changes the sequence of mismatch draws, so a sample number names a different draw from one revision to the next.

@@ -49,7 +49,7 @@ The model updates its state exactly over each interval since the last update, at
 
 ## Parameters
 
-The defaults are the design values. The array and buffer figures come from the block runs of the `agree` bench at typical (extracted core, schematic buffers), and VREF, the VBOT tap and the pedestal are those that the design sets, VREF = 0.600 V / g and VBOT + pedestal = 200 mV. With them the model lands within 0.09 LSB of 200 mV + code x 600 mV / 1024 at every code checked (0, 1, 511, 512, 513, 1022 and 1023), and the logic bench uses it as it is. A parameter file, named by the plusarg `+sulca_params=FILE`, replaces any of them. Each line holds a name and a value in SI units. An unknown name, a line with more or fewer fields, a missing file, a table with one point or with inputs that do not rise, and a time constant or slew rate that is not positive stop the simulation with `$fatal`.
+The defaults are the design values. The array and buffer figures come from the block runs of the `agree` bench at typical (extracted core, schematic buffers, in the CI run of commit 21a75ef), and VREF, the VBOT tap and the pedestal are those that the design sets, VREF = 0.600 V / g and VBOT + pedestal = 200 mV. The block runs measure a pedestal of -0.92 mV at typical, so the transistors put code 0 about 1 mV above the model's default. With the defaults the logic bench, which holds every settled level within 0.5 LSB of 200 mV + code x 600 mV / 1024, finds no failure (`signoff sim signoff/sulca.toml logic`), and it uses the model as it is. A parameter file, named by the plusarg `+sulca_params=FILE`, replaces any of them. Each line holds a name and a value in SI units. An unknown name, a line with more or fewer fields, a missing file, a table with one point or with inputs that do not rise, and a time constant or slew rate that is not positive stop the simulation with `$fatal`.
 
 | Name | Default | Meaning |
 |---|---|---|
@@ -59,17 +59,17 @@ The defaults are the design values. The array and buffer figures come from the b
 | plate_* (same names) | 22 fF per unit | rest of the plate's capacitance that VREF charges |
 | cap_att1, cap_att2 | 113.48 fF, 113.62 fF | attenuation capacitors with the wiring beside them |
 | cap_cross | 0.109 fF | wiring from vtop to va2 |
-| cap_top, cap_va1, cap_va2 | 48.48 fF, 12.0 fF, 120.7 fF | rest of each node to a fixed potential |
-| vref | 0.6194 V | settled VREF |
+| cap_top, cap_va1, cap_va2 | 53.84 fF, 12.0 fF, 120.7 fF | rest of each node to a fixed potential |
+| vref | 0.6214 V | settled VREF |
 | vbot_tap | 0.325 | VBOT / VREF |
-| pedestal | -1.3 mV | vtop less VBOT after the reset opens |
+| pedestal | -1.96 mV | vtop less VBOT after the reset opens |
 | ref_dip | 19.4 mV/pC | VREF dip per charge drawn |
 | ref_tau | 2.84 ns | VREF recovery time constant |
 | ref_wake_tau | 0.35 us | VREF rise after aen, not measured by the block runs |
 | buf_gain, buf_offset | 1, 0 | buffer transfer when no table is given |
 | buf_points, buf_inK, buf_outK | none | buffer transfer table, up to 128 points |
-| buf_slew_rise, buf_slew_fall | 119 V/us, 174 V/us | buffer slew rates |
-| buf_tau | 2.28 ns | buffer settling time constant |
+| buf_slew_rise, buf_slew_fall | 126 V/us, 179 V/us | buffer slew rates |
+| buf_tau | 2.66 ns | buffer settling time constant |
 
 ## Block runs
 
@@ -96,28 +96,28 @@ All figures in this section are model figures, with parameters from block runs o
 
 ### Agreement with the transistors
 
-`signoff sim signoff/sulca.toml agree --corner CORNER --out build/model/agree_CORNER`, one corner at a time. The difference is model less transistors, over the 32 settled levels of the function sequence, and the specification's limit is 0.3 LSB.
+The agree bench of the CI run of commit e8f05de, at each corner. The difference is model less transistors, over the 32 settled levels of the function sequence, and the specification's limit is 0.3 LSB. The last column is ngspice's analysis time of the corner's three decks, with the machine shared by the rest of the run.
 
-| Corner | agree_lsb | Worst code | Mean difference (LSB) | Array gain | Pedestal (mV) | VREF (V) | CPU |
+| Corner | agree_lsb | Worst code | Mean difference (LSB) | Array gain | Pedestal (mV) | VREF (V) | Analysis time |
 |---|---|---|---|---|---|---|---|
-| typical | 0.077 | 682 | +0.041 | 0.96877 | -0.93 | 0.6183 | 5.9 min |
-| slow_cold | 0.038 | 383 | +0.021 | 0.97161 | -0.70 | 0.6187 | 13.7 min |
-| slow_hot | 0.055 | 1018 | +0.006 | 0.97158 | -0.70 | 0.6182 | 6.7 min |
-| fast_hot | 0.105 | 682 | +0.067 | 0.96527 | -1.22 | 0.6175 | 5.6 min |
-| split_cold | 0.052 | 383 | +0.036 | 0.96871 | -1.00 | 0.6185 | 8.6 min |
+| typical | 0.124 | 682 | +0.064 | 0.96555 | -0.92 | 0.6203 | 130 s |
+| slow_cold | 0.062 | 682 | +0.033 | 0.96879 | -0.69 | 0.6207 | 179 s |
+| slow_hot | 0.060 | 383 | +0.041 | 0.96873 | -0.70 | 0.6202 | 179 s |
+| fast_hot | 0.134 | 682 | +0.086 | 0.96155 | -1.21 | 0.6195 | 141 s |
+| split_cold | 0.085 | 1022 | +0.051 | 0.96546 | -1.00 | 0.6205 | 162 s |
 
-Every level of each run is in `agree.txt` in its run folder. The model sits slightly above the transistors at every corner, most at fast_hot. The slow_cold, slow_hot and split_cold runs used the model before its last change, which takes the pins present at time 0 and counts unknown pins as off. Rerunning typical and fast_hot after that change moved typical by 0.0006 LSB and fast_hot not at all.
+Every level of each run is in `agree.txt` in its run folder. The model sits slightly above the transistors at every corner, most at fast_hot. The transistor run drives the decoded pins and starts awake, and the function bench reaches the same codes through the logic after its wake-up. Their levels differ by tens of microvolts, part of which is ngspice's tolerance (`doc/failures/ci_time.md`).
 
 ### SFDR
 
-`signoff sim signoff/sulca.toml sfdr --corner typical -j 2 --out build/model/sfdr10` runs the row's 10 mismatch samples (6 minutes on two cores, 11.3 CPU minutes). The specification's limits are 62 dBc, and 68 dBc for the stretch row.
+The sfdr bench of the same CI run gives the row's 10 mismatch samples. The specification's limits are 62 dBc, and 68 dBc for the stretch row.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sfdr_dbc | 77.29 | 76.61 | 78.30 | 80.20 | 80.23 | 73.46 | 72.88 | 76.23 | 79.59 | 73.49 |
-| worst spur bin | 410 | 410 | 615 | 863 | 863 | 410 | 410 | 615 | 410 | 410 |
+| sfdr_dbc | 79.52 | 74.66 | 78.98 | 79.62 | 78.02 | 76.82 | 77.27 | 76.89 | 79.52 | 77.90 |
+| worst spur bin | 1025 | 615 | 615 | 1230 | 615 | 410 | 410 | 615 | 410 | 1845 |
 
-The worst sample gives 72.9 dBc, so both rows are met. The tone lands at -1.03 to -0.99 dBFS of the ideal 0.3 V amplitude, because each sample's VREF and array gain scale it.
+The worst sample gives 74.7 dBc, so both rows are met. Without mismatch the model gives 80.2 dBc (project row sfdr_nominal). The tone lands within 0.05 dB of -1 dBFS of the ideal 0.3 V amplitude, because each sample's VREF and array gain scale it.
 
 ## Long records
 
@@ -128,7 +128,7 @@ The records run outside CI through `sim/model/records.toml`, which adds two benc
 | `make model-linearity` | every code held 200 ns, INL against the endpoint line and DNL, and SFDR at 1 MHz, for 30 mismatch samples at typical | `build/model/linearity.txt`, with each sample's levels in its run folder (`linearity.txt`) |
 | `make model-tones` | SFDR at ten tones from 0.1 MHz to 10 MHz for two mismatch samples at typical | `build/model/tones.txt` |
 
-Both records below were run on this revision at typical with the extracted core's mismatch and the schematic buffers, and are model figures.
+Both records below were run at typical with the extracted core's mismatch and the schematic buffers of an earlier revision, before the output buffer's input pair and sinks were enlarged for matching, and were not run again. They are model figures.
 
 `make model-linearity` (17 minutes on two cores, 33 CPU minutes) gave, over 30 samples:
 
@@ -138,7 +138,7 @@ Both records below were run on this revision at typical with the extracted core'
 | DNL | 0.36 LSB (sample 7, code 128) | 0.21 LSB | 0.12 LSB |
 | SFDR at 1 MHz | 67.3 dBc (sample 20) | 76.2 dBc | 80.3 dBc |
 
-In every sample the worst DNL falls on a major carry, and the worst of the 30 is close to the 0.360 LSB worst carry of the transistor `dnl` bench over its own 30 samples (extracted core, Results table of the SULCA README). The two worst SFDR figures come with the two worst INL figures, and the worst spur is the second harmonic (bin 410) or the third (bin 615) in 20 of the 30 samples. The best samples reach 80.2 dBc with the spur on bin 863, which is the SFDR of the ideal 10-bit codes of this record (80.18 dBc), so there the quantization of the tone sets the figure. Sample 20 misses the specification's 68 dBc stretch row and meets its 62 dBc row, and the 10 samples of CI (seeds 1 to 10) all meet both.
+In every sample the worst DNL falls on a major carry, and the worst of the 30 is close to the 0.360 LSB worst carry that the transistor `dnl` bench gave over its own 30 samples on the same revision (extracted core). The two worst SFDR figures come with the two worst INL figures, and the worst spur is the second harmonic (bin 410) or the third (bin 615) in 20 of the 30 samples. The best samples reach 80.2 dBc with the spur on bin 863, which is the SFDR of the ideal 10-bit codes of this record (80.18 dBc), so there the quantization of the tone sets the figure. Sample 20 misses the specification's 68 dBc stretch row and meets its 62 dBc row, and the 10 samples of CI (seeds 1 to 10) all meet both.
 
 `make model-tones` (4 minutes on two cores) gave the SFDR at ten tones from 0.10 MHz to 9.995 MHz for samples 1 and 2:
 
@@ -151,9 +151,9 @@ The SFDR does not depend on the tone. Each code settles well within its 50 ns be
 
 ## Planted fault
 
-`tests/faults/catt1_unit_width.patch` draws Catt1 at 8 um x 8 um, the size of one unit, in `layout/core.tcl` instead of 9.315 um x 8 um. The `[[fault]]` entry rebuilds the layout and runs the `sfdr` row on it.
+`tests/faults/catt1_unit_width.patch` draws Catt1 at 8 um x 8 um, the size of one unit, in `layout/core.tcl` instead of 9.315 um x 8 um. The `[[fault]]` entry rebuilds the layout and runs the project row `sfdr_nominal` on it, one model run at typical without mismatch, which costs one set of block runs instead of the ten of the `sfdr` row.
 
-On a patched copy of the tree, `make layout` and then `signoff sim signoff/sulca.toml sfdr --corner typical --samples 2 -j 1` gave 53.05 dBc and 53.04 dBc (model, extracted core with Catt1 at 8 um, mismatch samples 1 and 2), both with the worst spur on bin 213, against the specification's 62 dBc. The row fails, so the fault is caught. The same samples give 77.29 dBc and 76.61 dBc on the design.
+In the CI run of commit e8f05de the faulted copy gave 53.05 dBc with the worst spur on bin 213, against 62 dBc, where the design gives 80.2 dBc. The row fails, so the fault is caught. An earlier development run of the `sfdr` row itself on a patched copy gave 53.05 dBc and 53.04 dBc for mismatch samples 1 and 2.
 
 ## Limits of the model
 

@@ -57,3 +57,18 @@ The 10 ns steps of the vdd12 ramp still hold 929 of the 1344 timepoints. With th
 
 ## Order of the runs
 A run of `signoff run signoff/sulca.toml -j 3`, stopped after 12 minutes, started function at typical, slow_cold and slow_hot, then at fast_hot and split_cold as those ended, then settle at its five corners, then dnl's mismatch samples 1 to 7 before any of its corners. That order is the order of the rows that need the runs, each row's corners in the order of the corner list: the locked rows of signoff/sulca.limits.toml first, then the project's own rows of signoff/sulca.toml. The order of the bench list does not count. In the whole `.ci/run` of commit e02f17f the sequencing runs, which only the project's rows need, started last, between 1441 s and 1543 s into the sign-off, and the last of them (seq12 at split_cold, 158 s) ended the spec check at 1701 s while most cores were idle. The sequencing rows now stand first among the project's rows, ahead of the carry rows' five short dnl runs.
+
+## Whole runs over 30 minutes
+After the changes above, whole `.ci/run` runs on a clean clone, with an empty HOME on this 8-core machine while it ran nothing else, took 1888 s (commit e02f17f, which also failed the level row) and 1829 s (commit d1be8c0). The CI run of commit a10b9b9 on the project's CI machine took 1918 s. Every run is bound by the total work of the two sign-offs, since their runs keep all eight cores busy: ngspice's "Total analysis time" follows the wall clock, and 16 copies of one spur12 run took 62 s against 31 s for 8 copies. The figures below come from those runs and from pairs of copies of one run's deck run side by side, each pair with the same load.
+
+- The stability bench ran a fourth buffer copy through a 500 ns transient for the slew rate, which no row holds, and the operating point was solved twice. At slow_cold a copy of its deck took 153 s, of which the AC part alone took 67 s. The slew rate is now read from the settle bench's full-scale steps, and the transient is gone. The faults check, which reruns this bench at every corner with the halved Miller capacitors, went from 245 s to 48 s.
+- The core's sign-off needs no logic, so it now starts as soon as the netlists and the layout are built and overlaps the flow. In the run of commit d1be8c0 it ended at 832 s instead of 996 s.
+- signoff starts the runs in the order of the rows that need them (see above). The sequencing rows now lead the project's rows, so the spec check of that run ended with the short dnl corner runs instead of seq12.
+- The vdd12-first bench now ramps vdd33 from 2.5 us to 5.5 us instead of 3 us to 8 us and releases pd at 7 us, and the wake-up bench's line reset follows its 5 us sample at 5.6 us. Both readings and their checks are unchanged. seq12 at typical has 6127 timepoints instead of 7721, and wakeup 5835 instead of 7082.
+- ngspice cuts trtol from 7 to 1 once XSPICE devices are present, so the three benches with the co-simulated logic ran at a seventh of the truncation-error tolerance of the others. With `.option xtrtol=7` the function bench at typical took 7317 timepoints instead of 10184 and 224 s instead of 296 s side by side, and its levels moved by at most 7 uV (line error 0.0730 against 0.0748 LSB, level error 0.708 against 0.710 mV).
+- In the core's carry bench at typical Sparse reordered around pivots below 1e-13, and the fill-in doubled (11200 against 5458). With pivtol at 1e-18 a copy of its deck took 77 s instead of 84 s with the same 12013 iterations, and vtop moved by 4 nV. The same option made the dnl bench slower (88 s against 79 s, fill-in 6948 against 4087), so only the carry bench sets it.
+- The schematic pictures, the layout picture and the AC curve of the datasheet are drawn beside the sign-off instead of after it, and the build runs with eight jobs.
+
+Three other changes were tried on copies of the decks and dropped. A digital clock from an XSPICE oscillator in place of the clock source, which would have removed the clock edges' breakpoints, stopped the wakeup run with "timestep too small" on en33 at 0.65 us as the macro woke. KLU in place of Sparse found the carry bench's matrix singular. Nodesets on ten nodes of the bias, the level shifter and the references did not let the dnl bench's operating point converge without dynamic gmin stepping (2051 against 2044 iterations), and spice3 gmin stepping, a larger gminfactor and source stepping took as long or failed.
+
+The whole `.ci/run` of commit 21a75ef took 1808 s on the same machine, and that of commit e8f05de, which only moves the tests beside the sign-off, 1841 s, with the same figures to the last digit. The core's sign-off ended at 837 s and 791 s, the macro's spec check took 1526 s and 1585 s, and its faults check 68 s and 64 s. Two runs of the same work thus differ by 33 s, and both are just over the 30-minute aim. The runs are bound by the total work: the two 30-sample mismatch runs (`dnl` and the core's `carry`, 70 runs of 60 s to 100 s each when run alone) and the function bench at five corners take more than half of it, and in the dnl run at typical a sixth of the iterations (2044 of 12359) go to dynamic gmin stepping before the transient starts.
