@@ -12,4 +12,4 @@ Four small PMOS switches on en33 (MOFF10 to MOFF13) now tie zl, zr, xl and tail 
 
 ## VREF left to the tap string in sleep
 The sleep-current reading of the wakeup bench needs VREF below 1 mV, so that it reads the settled sleep state and not a discharge. Once MD5 tied nbias low, MS no longer sank VREF in power-down, and its 40 pF discharged through the tap string alone. A whole `signoff run signoff/sulca.toml` of commit a10b9b9 stopped the wakeup figures at all five corners: at typical VREF was still 0.122 V at 8.5 us, 1 us after pd rose at 7.5 us, so the rows wakeup and sleep_reentry had no value.
-An hv NMOS of 4 um x 0.45 um on en33b (MD6) now empties VREF in power-down. It is off while the macro is awake, and its drain adds a few fF to the 40 pF of CL. The wakeup bench at typical (`signoff sim`, extracted core) then has VREF below 1 mV 0.11 us after pd rises at 7.3 us, so the sleep window starts 0.5 us after pd rises and the run ends at 8.2 us instead of 9 us. It gives an error of 0.0014 LSB (0.0014 LSB before) and 0.0073 uA in sleep, in 164 s against 185 s.
+An hv NMOS of 4 um x 0.45 um on en33b (MD6) now empties VREF in power-down. It is off while the macro is awake, and its drain adds a few fF to the 40 pF of CL. The wakeup bench at typical (`signoff sim`, extracted core) then has VREF below 1 mV 0.11 us after pd rises at 7.3 us, so the sleep window starts 0.5 us after pd rises and the run ended at 8.2 us instead of 9 us. The wake-up bench was shortened again later, and pd now rises at 6.6 us. It gives an error of 0.0014 LSB (0.0014 LSB before) and 0.0073 uA in sleep, in 164 s against 185 s.
