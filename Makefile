@@ -137,7 +137,7 @@ plots: plot-inputs
 # pictures and the AC run, which need no sign-off run
 plot-inputs: $(SCHEMATIC_PNGS) doc/core_layout.png $(PSRR_TABLE)
 
-$(PSRR_TABLE): sim/plots/psrr.spice sim/plots/sulca.toml $(LEAF_NETLISTS) build/layout/core.gds
+$(PSRR_TABLE): sim/plots/psrr.spice sim/plots/sulca.toml $(wildcard sim/include/*.spice spice/*.spice) $(LEAF_NETLISTS) build/layout/core.gds
 	signoff sim sim/plots/sulca.toml psrr --corner typical --out build/plots/psrr
 
 # print a leaf schematic and cut the page to the drawing

@@ -327,7 +327,6 @@ proc figures::stability {folder} {
     lassign [measure::loop_margin $frequencies $real(low) $imaginary(low)] low_unity low_margin
     lassign [measure::loop_margin $frequencies $real(high) $imaginary(high)] high_unity high_margin
 
-
     measure::report refbuf_pm_deg $ref_margin
     measure::report refbuf_ugf_mhz [expr {1e-6 * $ref_unity}]
     measure::report outbuf_pm_deg [expr {min($low_margin, $high_margin)}]
