@@ -52,8 +52,9 @@ T {36 units (360 uA), sink for
 charge pushed back into vref} 2495 685 0 0 0.2 0.2 {}
 T {40.5 pF, 7 mV dip
 for 0.33 pC} 2720 690 0 0 0.2 0.2 {}
-T {empties CL in power-down,
-half in 11 ns, 1 mV in 0.11 us} 2840 590 0 0 0.2 0.2 {}
+T {empties CL when
+asleep, 1 mV
+in 0.11 us} 2845 700 0 0 0.2 0.2 {}
 T {5.4 pF, holds vbot during
 the array reset} 2980 700 0 0 0.2 0.2 {}
 T {string unit, 0.38 kOhm,
