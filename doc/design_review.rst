@@ -313,3 +313,9 @@ drawn blocks and the hard macro was then read against the landed design, which g
      - pd, rst_n and line_sync are false paths in the constraints, with the reason, and
        the datasheet gives their shortest pulse instead.
      - ``flow`` bench; the datasheet's timing table
+   * - 29
+     - The SFDR rows named no sampling instant, and the continuous output fails 62 dBc.
+       The noise row named no code, and holds code 512.
+     - minor
+     - Conditions stated in the datasheet and README; no circuit changed.
+     - ``sfdr`` and ``noise`` rows

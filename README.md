@@ -39,9 +39,9 @@ Figures come from one run of `.ci/run` on a clean clone of commit e8f05de with a
 | dnl_major_carry, 30 samples, whole macro | at most 0.5 LSB | 0.296 LSB (worst, typical sample 9) | typical only | met, extracted core |
 | dnl_major_carry, 30 samples, core alone | at most 0.5 LSB | 0.318 LSB (worst, typical sample 1) | typical only | met, extracted |
 | carry_systematic (project row) | at most 0.15 LSB | 0.016 LSB | 0.113 LSB (fast_hot) | met, extracted core |
-| sfdr, 10 samples | at least 62 dBc | 74.7 dBc (worst, typical sample 2) | typical only | met, model |
-| sfdr_stretch | at least 68 dBc | 74.7 dBc (worst, typical sample 2) | typical only | met, model (stretch) |
-| sfdr_nominal, no mismatch (project row) | at least 62 dBc | 80.2 dBc | typical only | met, model |
+| sfdr, 10 samples, levels sampled at the end of each code period | at least 62 dBc | 74.7 dBc (worst, typical sample 2) | typical only | met, model |
+| sfdr_stretch, levels sampled at the end of each code period | at least 68 dBc | 74.7 dBc (worst, typical sample 2) | typical only | met, model (stretch) |
+| sfdr_nominal, no mismatch, levels sampled at the end of each code period (project row) | at least 62 dBc | 80.2 dBc | typical only | met, model |
 | model_agreement | at most 0.3 LSB | 0.124 LSB | 0.134 LSB (fast_hot) | met, model against extracted core |
 | spur_1v2 | at most 0.29 mV | 0.0012 mV | 0.0016 mV (slow_cold) | met, extracted core |
 | spur_3v3 | at most 1.5 mV | 0.176 mV | 0.215 mV (slow_hot) | met, extracted core |
@@ -54,7 +54,7 @@ Figures come from one run of `.ci/run` on a clean clone of commit e8f05de with a
 | active_power, with the logic | at most 4 mW | 3.292 mW | typical only | met, extracted core, logic from OpenSTA (11.9 uW) |
 | pd_current | at most 2 uA | | 1.600 uA (fast_hot only) | met, extracted core, routed logic as kit cells |
 | pd_current_budget (project row) | at most 1.0 uA | | 1.600 uA (fast_hot only) | open, see `signoff/pending` |
-| noise, estimate | at most 200 uVrms | 86.8 uVrms | 98.8 uVrms (slow_hot) | met, extracted core |
+| noise, estimate at code 512 (higher toward code 1023) | at most 200 uVrms | 86.8 uVrms | 98.8 uVrms (slow_hot) | met, extracted core |
 | refbuf_phase_margin | at least 60 deg | 69.0 deg | 66.5 deg (fast_hot) | met, extracted core |
 | outbuf_phase_margin | at least 60 deg | 66.4 deg | 63.5 deg (fast_hot) | met, schematic |
 | outbuf_gain_low and outbuf_gain_high (project rows) | at least 70 dB | 88.3 and 94.9 dB | 77.5 dB (fast_hot) and 89.2 dB (fast_hot) | met, schematic |

@@ -63,9 +63,9 @@ Every figure below comes from one CI run (`.ci/run` on a clean clone of commit e
 | Settling time | full-scale step both ways, to 0.5 LSB, 2 pF | 40 ns max | 29.6 ns | 37.6 ns (slow_hot) | extracted core, settle |
 | DNL at the major carries | 30 mismatch samples | 0.5 LSB max | | 0.296 LSB (typical sample 9) | extracted core, dnl |
 | Carry error without mismatch (project row) | every corner | 0.15 LSB max | 0.016 LSB | 0.113 LSB (fast_hot) | extracted core, dnl |
-| SFDR | -1 dBFS at 1.001 MHz, 4096 samples, 10 mismatch samples | 62 dBc min | | 74.7 dBc (typical sample 2) | model, sfdr |
-| SFDR, stretch | as sfdr | 68 dBc min | | 74.7 dBc (typical sample 2) | model, sfdr |
-| SFDR without mismatch (project row) | as sfdr, nominal devices | 62 dBc min | | 80.2 dBc (typical) | model, sfdr |
+| SFDR | -1 dBFS at 1.001 MHz, 4096 samples, levels sampled at the end of each code period, 10 mismatch samples | 62 dBc min | | 74.7 dBc (typical sample 2) | model, sfdr |
+| SFDR, stretch | as sfdr, levels sampled at the end of each code period | 68 dBc min | | 74.7 dBc (typical sample 2) | model, sfdr |
+| SFDR without mismatch (project row) | as sfdr, levels sampled at the end of each code period, nominal devices | 62 dBc min | | 80.2 dBc (typical) | model, sfdr |
 | Model against transistors | settled levels of the function sequence | 0.3 LSB max | 0.124 LSB | 0.134 LSB (fast_hot) | model and extracted core, agree |
 | Output spur from the 1.2 V rail | 20 mV peak at 5 MHz on vdd12 | 0.29 mV max | 0.0012 mV | 0.0016 mV (slow_cold) | extracted core, spur12 |
 | Output spur from the 1.2 V rail, stretch | as spur_1v2 | 0.15 mV max | 0.0012 mV | 0.0016 mV (slow_cold) | extracted core, spur12 |
@@ -76,7 +76,7 @@ Every figure below comes from one CI run (`.ci/run` on a clean clone of commit e
 | Active power | both rails and the logic, every bit toggling at 20 MS/s, typical only | 4 mW max | | 3.292 mW (typical) | extracted core; logic from OpenSTA on the routed netlist, power |
 | Power-down current | both rails, clk at 20 MHz and the code bus toggling, fast_hot only | 2 uA max | | 1.600 uA (fast_hot) | extracted core; routed logic as kit cells, pdcurrent |
 | Power-down current against the review's budget (project row) | as pd_current | 1.0 uA max | | 1.600 uA (fast_hot) | extracted core; routed logic as kit cells, pdcurrent |
-| Output noise, estimate | 1 kHz to 10 MHz from .noise, plus reset kT/C | 200 uVrms max | 86.8 uVrms | 98.8 uVrms (slow_hot) | extracted core, estimate, noise |
+| Output noise, estimate | at code 512, 1 kHz to 10 MHz from .noise, plus reset kT/C | 200 uVrms max | 86.8 uVrms | 98.8 uVrms (slow_hot) | extracted core, estimate, noise |
 | Reference buffer phase margin | on its real load | 60 deg min | 69.0 deg | 66.5 deg (fast_hot) | extracted core, stability |
 | Output buffer phase margin | into 2 pF | 60 deg min | 66.4 deg | 63.5 deg (fast_hot) | schematic, stability |
 | Output buffer loop gain at 0.2 V (project row) | 1 kHz, 2 pF | 70 dB min | 88.3 dB | 77.5 dB (fast_hot) | schematic, stability |
@@ -87,6 +87,8 @@ Every figure below comes from one CI run (`.ci/run` on a clean clone of commit e
 | Routing violations | stock OpenROAD flow, fill cells only | 0 | | 0 (no corner) | routed logic, flow |
 | Setup slack | slow and fast Liberty corners, 5 % derate, 20 MHz | 0 ns min | | 20.28 ns (worst of slow and fast) | routed logic, flow |
 | Hold slack | slow and fast Liberty corners, 5 % derate, 20 MHz | 0 ns min | | 0.107 ns (worst of slow and fast) | routed logic, flow |
+
+SFDR is taken on the level sampled at the end of each 50 ns code period, as a downstream sampler sees it. The spectrum of the continuous output, which includes the settling of each step, fails 62 dBc, because a rising step draws charge from VREF and settles later than a falling one; this was seen in a transistor run of the whole macro at typical with the extracted core and nominal devices, and no bench of the project takes that spectrum. The noise row holds the top plate at its code-512 level; the same estimate is higher toward code 1023, so the row is not the worst over codes.
 
 The project adds rows of its own beside the specification's: the line error at every corner, the level error over mismatch, the carry error without mismatch, the SFDR without mismatch, the output buffer's loop gain at both ends of the range, the sleep current after re-entry and the three power-up rows in the next section but one. The power-down current meets the specification's 2 uA but not the 1.0 uA budget of the design review, which stays open in `signoff/pending`. The logic's share of the active power (11.9 uW) is OpenSTA's estimate at the kit's typical Liberty corner on the routed netlist with its SPEF, because a transistor run of the routed logic through its wake-up could not be completed (`doc/failures/power_routed_logic.md`). The macro's share is a transistor run.
 
@@ -163,7 +165,7 @@ Static INL and DNL of every code from the model with the extracted mismatch of t
 
 ![SFDR spectrum](plots/sfdr_spectrum.png)
 
-The spectrum of the worst of the ten mismatch samples of the sfdr bench, a -1 dBFS tone at 1.001 MHz in 4096 samples at 20 MS/s (model).
+The spectrum of the worst of the ten mismatch samples of the sfdr bench, a -1 dBFS tone at 1.001 MHz in 4096 samples at 20 MS/s, levels sampled at the end of each code period (model).
 
 ![Rail rejection](plots/psrr.png)
 
