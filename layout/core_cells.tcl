@@ -354,8 +354,10 @@ proc draw_core_reset {} {
     core_cells::device XMN1 sg13_hv_nmos $xa 8.20 w 2 l 0.45 nf 2 botc 1
     core_cells::device XMN2 sg13_hv_nmos $xb 8.20 w 2 l 0.45 nf 2 botc 1
     core_cells::device XMNO sg13_hv_nmos $xo 7.45 w 0.5 l 0.45
+    # The gate strap sits 0.22 above the 0.40 r2 rail, as its 1.24 run beside a
+    # wide line needs, and 0.18 below the drain finger at 7.27.
     foreach x [list $xa $xb] {
-        core_cells::rect metal1 [expr {$x - 0.62}] 6.73 [expr {$x + 0.62}] 7.09
+        core_cells::rect metal1 [expr {$x - 0.62}] 6.77 [expr {$x + 0.62}] 7.09
         core_cells::rect metal1 [expr {$x - 0.96}] 6.55 [expr {$x - 0.80}] 9.13
         core_cells::rect metal1 [expr {$x + 0.80}] 6.55 [expr {$x + 0.96}] 9.13
     }

@@ -20,3 +20,6 @@ C(va_k) now leaves out the couplings from the node's own bottom plates, and both
 
 ## va1 and va2 wiring above the 6 fF budget
 The extracted wiring on va1 is 14.3 fF and on va2 31.5 fF, against a budget of 6 fF each. Every micron of TopMetal1 carries about 80 aF to vss in Magic's extraction, and va1's plates need about 74 um of straps. This wiring does not follow the MIM corners, so the carries move by about 0.1 LSB at the capacitor corners (wcs and bcs), inside the 0.15 LSB systematic budget (carry bench without mismatch, extracted). A floorplan with the reset cell beside Catt2 would be needed to come near 6 fF. It is left as it is.
+
+## Level-shifter gate strap beside the vss rail
+In core_reset, the Metal1 strap that joins the two gate contacts of MN1, and likewise of MN2, ran 1.24 um beside the 0.40 um r2 rail at 0.18 um. Rule M1.e of the kit asks 0.22 um beside a line wider than 0.3 um over a run of more than 1.0 um. signoff's DRC run on the core reported no violation there. The strap now starts 0.22 um above the rail and is 0.32 um tall, which keeps 0.18 um to the drain finger above it. A space check on the merged Metal1 of the built GDS, with a 1.0 um projection limit, then finds no pair under 0.22 um, and signoff's DRC, LVS and extraction of the core pass.
